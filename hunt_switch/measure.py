@@ -13,7 +13,9 @@ POUT_AGREE_DB = 0.05
 H2_AGREE_DB = 1.0
 WAKE_BAND_DB = 1.0
 GAP_MIN_CYCLES = 10
-TONE_FLOOR_DBM = -200.0
+# ngspice converges each node voltage only to vntol (1 uV by default, left alone by every
+# bench), so a tone below that amplitude is not resolved by the record.
+SOLVER_VNTOL = 1e-6
 
 PA_COLUMNS = ["rfout", "emf", "rfin", "vdd", "idd", "dp", "dn", "shp", "shn",
               "gp", "gn", "vbp", "vbn", "inp", "inn"]
@@ -249,11 +251,14 @@ def idle(t, w, span_cycles=100, f0=F0):
     grid, ys = resample(t, w["rfout"], t0, t_end, f0=f0)
     spectrum = 2.0 * np.fft.rfft(ys) / len(ys)
     bins = np.arange(1, 8 * span_cycles + 1)
-    peak = np.max(np.abs(spectrum[bins])) if len(spectrum) > bins[-1] else None
-    if peak is None:
+    if len(spectrum) <= bins[-1]:
         raise MeasureError("idle record too coarse for the tone search")
-    tone = max(dbm(peak ** 2 / (2 * R_LOAD)), TONE_FLOOR_DBM)
-    return {"tone_dbm": tone, "idd_ma": 1e3 * average(t, -w["idd"], t0, t_end, f0)}
+    tone = dbm(np.max(np.abs(spectrum[bins])) ** 2 / (2 * R_LOAD))
+    floor = dbm(SOLVER_VNTOL ** 2 / (2 * R_LOAD))
+
+    # a tone under the floor is reported at the floor, as an upper bound
+    return {"tone_dbm": max(tone, floor), "floor_dbm": floor, "tone_resolved": int(tone > floor),
+            "idd_ma": 1e3 * average(t, -w["idd"], t0, t_end, f0)}
 
 
 BENCHES = {"pa": (PA_COLUMNS, pa), "wake": (WAKE_COLUMNS, wake), "rfgap": (RFGAP_COLUMNS, rfgap),

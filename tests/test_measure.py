@@ -252,13 +252,27 @@ def test_idle_finds_a_tone():
          "idd": np.full_like(t, -1e-3)}
     fig = measure.idle(t, w)
     assert fig["tone_dbm"] == pytest.approx(-30.0, abs=0.05)
+    assert fig["tone_resolved"] == 1
     assert fig["idd_ma"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_idle_silent_output_sits_at_the_floor():
     t = timebase(cycles=120, points=64)
     w = {"rfout": np.zeros_like(t), "vdd": np.full_like(t, 1.8), "idd": np.zeros_like(t)}
-    assert measure.idle(t, w)["tone_dbm"] == measure.TONE_FLOOR_DBM
+    fig = measure.idle(t, w)
+    assert fig["floor_dbm"] == pytest.approx(-110.0, abs=0.01)
+    assert fig["tone_dbm"] == fig["floor_dbm"]
+    assert fig["tone_resolved"] == 0
+
+
+def test_idle_tone_just_under_the_floor_is_not_resolved():
+    t = timebase(cycles=120, points=64)
+    tone = 50 * F0 / 100
+    w = {"rfout": 0.5 * measure.SOLVER_VNTOL * np.cos(2 * np.pi * tone * t),
+         "vdd": np.full_like(t, 1.8), "idd": np.zeros_like(t)}
+    fig = measure.idle(t, w)
+    assert fig["tone_dbm"] == fig["floor_dbm"]
+    assert fig["tone_resolved"] == 0
 
 
 def test_main_prints_figures(tmp_path, capsys):
