@@ -7,7 +7,8 @@ TABLES := build/tables/.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout pex model datasheet corner
+.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout pex model datasheet corner \
+	crossings seeds
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -35,6 +36,15 @@ bench: $(STAMP) corner
 
 wake rfgap idle pd cm loop startup balun: $(STAMP) corner
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# OUTSIDE CI
+JOBS ?= 4
+
+crossings: $(STAMP)
+	$(PYTHON) -m hunt_switch.sweeps crossings --jobs $(JOBS)
+
+seeds: $(STAMP)
+	$(PYTHON) -m hunt_switch.sweeps seeds --corner slow_cold --jobs $(JOBS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,0 +1,52 @@
+from hunt_switch import sweeps
+
+SIM_OUTPUT = """\
+cm fs_hot: fpeak=4.9626e+09, fpeak_ghz=4.9626
+cm fs_hot mismatch: fpeak=4.9625e+09..4.9628e+09(sigma 1.29e+05), fpeak_ghz=4.9625..4.9628(sigma 0.000127)
+row cm_peak, missed on the schematic: 4.3 GHz (at least 4.39, at most 5.37) at fs_hot
+row h2_mismatch, met on the schematic: -27.5 dBc (at most -25) at fs_hot sample 8; 20 values from -40 to -27.5
+row idle_current, measured on the schematic: 9.82569 mA (no limit) at fs_hot
+Not a sign-off.
+"""
+
+
+def test_parse_reads_figures_and_rows():
+    run = sweeps.parse(SIM_OUTPUT, sweeps.Run("cm", "fs_hot", [], returncode=0))
+    assert run.figures == {"fpeak": "4.9626e+09", "fpeak_ghz": "4.9626"}
+    assert run.rows == [("cm_peak", "missed", "4.3 GHz", "fs_hot"),
+                        ("h2_mismatch", "met", "-27.5 dBc", "fs_hot sample 8"),
+                        ("idle_current", "measured", "9.82569 mA", "fs_hot")]
+    assert not run.failed
+
+
+def test_parse_ignores_another_benchs_line():
+    run = sweeps.parse(SIM_OUTPUT, sweeps.Run("pa", "fs_hot", [], returncode=0))
+    assert run.figures == {}
+    assert run.failed
+
+
+def test_run_fails_only_without_figures():
+    assert sweeps.parse("pa tt: \n", sweeps.Run("pa", "tt", [], returncode=0)).failed
+    assert sweeps.Run("cm", "fs_hot", [], returncode=None, figures={"fpeak_ghz": "5"}).failed
+    # a missed row also makes signoff sim exit 1
+    assert not sweeps.parse(SIM_OUTPUT, sweeps.Run("cm", "fs_hot", [], returncode=1)).failed
+
+
+def test_report_lists_a_failed_run_and_a_missed_row():
+    corners = [{"name": "fs_hot", "process": "fs", "vdd": 1.62, "temp": 85}]
+    good = sweeps.parse(SIM_OUTPUT, sweeps.Run("cm", "fs_hot", ["signoff", "sim"], returncode=0))
+    bad = sweeps.parse("measure pa: a rail does not switch in the window\n",
+                       sweeps.Run("pa", "fs_hot", ["signoff", "sim"], returncode=1))
+    text = sweeps.crossings_report(corners, [bad, good], jobs=2)
+    assert "| fs_hot | failed (exit 1): measure pa: a rail does not switch" in text
+    assert "cm_peak 4.3 GHz" in text
+    assert "cm_peak" not in sweeps.crossings_report(corners, [good], jobs=2, skipped={"cm_peak"})
+    assert "passives nominal" in text
+
+
+def test_sample_figures_prefers_the_post_script(tmp_path):
+    (tmp_path / "run.log").write_text("tstop = 9e-08\n")
+    (tmp_path / "post.log").write_text("pout_dbm = 9.1\nh2_dbc = -31\n")
+    assert sweeps.sample_figures(tmp_path) == {"pout_dbm": "9.1", "h2_dbc": "-31"}
+    (tmp_path / "post.log").write_text("measure pa: a rail does not switch\n")
+    assert sweeps.sample_figures(tmp_path) is None
