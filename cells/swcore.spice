@@ -8,15 +8,11 @@ xdpn gp INP VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=1
 xdpp gp INP VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.15 nf=12 ad=9.86 as=11.5 pd=35.2 ps=40.6
 xdnn gn INN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
 xdnp gn INN VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.15 nf=12 ad=9.86 as=11.5 pd=35.2 ps=40.6
-cw_gp gp VSS 15f    $ wire load estimate
-cw_gn gn VSS 15f    $ wire load estimate
 
 * GATE COUPLING
 * 2.5 pF is 6.5 times the switch gate, so about 87% of the driver swing reaches the gate.
 xccp gp VBP sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xccn gn VBN sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-cw_vbp VBP VSS 10f    $ wire load estimate
-cw_vbn VBN VSS 10f    $ wire load estimate
 
 * SWITCHES
 * 180 um at L 0.5: Ron about 20 ohm at the top of the gate swing and about 71 fF of Cout
@@ -34,6 +30,4 @@ xshp1 DP shp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xshp2 shp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xshn1 DN shn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xshn2 shn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-cw_dp DP VSS 10f    $ wire load estimate
-cw_dn DN VSS 10f    $ wire load estimate
 .ends swcore

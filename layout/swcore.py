@@ -1,0 +1,428 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hunt_switch.cells import CELLS, read_cell  # noqa: E402
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVI = (75, 20)
+HVNTM = (125, 20)
+HVTP = (78, 44)
+LVTN = (125, 44)
+LABEL = 5  # datatype of a net label on a metal
+METALS = {1: MET1, 2: MET2, 3: MET3, 4: MET4}
+
+# CUTS: size, space and the enclosure kept on every side (nm)
+CUTS = {
+    LICON: (170, 170, 0),
+    MCON: (170, 190, 0),
+    VIA1: (150, 170, 85),
+    VIA2: (200, 200, 85),
+    VIA3: (200, 200, 90),
+}
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3}  # cut above each metal
+
+# RULES USED BELOW (nm)
+GRID = 5
+RING = 290  # tap band of a guard ring
+IMPLANT = 125  # select enclosure of diffusion and tap
+WELL = 180  # nwell enclosure of diffusion and tap
+HV = 185  # hvi and hvntm enclosure
+VT = 180  # hvtp and lvtn enclosure
+ENDCAP = 130
+BAR_GAP = 250  # diffusion to gate bar
+BAR = 450  # gate bar poly and li height
+BAR_METAL = 500
+PLATE = 200  # met3 around capm
+PLATE_GAP = 1500  # bottom plate to unrelated met3 (capm.2b asks 1.2 um from capm grown by 0.14)
+STRIPE = 260  # source and drain met1 and met2 width
+SPINE = 1000  # half width of the VSS spine on the axis
+BUS = 1000  # drain bus height
+
+
+def nm(microns):
+    return int(round(microns * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    return int(math.floor(value / GRID)) * GRID
+
+
+# DRAWING
+
+class Sketch:
+    """Rectangles in nm, drawn at x or mirrored to -x."""
+
+    def __init__(self, cell, side=1):
+        self.cell = cell
+        self.side = side
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
+        if self.side < 0:
+            x0, x1 = -x1, -x0
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, margin=None):
+        """As many cuts as fit in the box, less the enclosure, centred."""
+        size, space, default = CUTS[layer]
+        across, along = margin or (default, default)
+        x0, y0, x1, y1 = x0 + across, y0 + along, x1 - across, y1 - along
+        columns = (x1 - x0 + space) // (size + space)
+        rows = (y1 - y0 + space) // (size + space)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for a cut on {layer}: {x0} {y0} {x1} {y1}")
+        left = x0 + snap((x1 - x0 - columns * size - (columns - 1) * space) / 2)
+        bottom = y0 + snap((y1 - y0 - rows * size - (rows - 1) * space) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * (size + space), bottom + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        """Metals low to high over one box, joined by every via between them."""
+        for level in range(low, high + 1):
+            self.box(METALS[level], x0, y0, x1, y1)
+            if level < high:
+                self.cuts(VIAS[level], x0, y0, x1, y1)
+
+    def label(self, level, text, x, y):
+        self.cell.add(gdstk.Label(text, (self.side * x / 1000, y / 1000),
+                                  layer=METALS[level][0], texttype=LABEL))
+
+
+def ring(sketch, x0, y0, x1, y1, well_tap):
+    """Guard ring of tap, li and met1 just outside the box."""
+    sides = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
+             (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
+    implant = NSDM if well_tap else PSDM
+    for n, (a, b, c, d) in enumerate(sides):
+        sketch.box(TAP, a, b, c, d)
+        sketch.box(MET1, a, b, c, d)
+        sketch.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
+        # the corners' cuts belong to the bottom and top sides
+        if n < 2:
+            sketch.box(LI, a + 60, b + 60, c - 60, d - 60)
+            sketch.cuts(LICON, a + 200, b + 60, c - 200, d - 60)
+            sketch.cuts(MCON, a + 200, b + 60, c - 200, d - 60)
+        else:
+            sketch.box(LI, a + 60, b - RING + 60, c - 60, d + RING - 60)
+            sketch.cuts(LICON, a + 60, b + 200, c - 60, d - 200)
+            sketch.cuts(MCON, a + 60, b + 200, c - 60, d - 200)
+
+
+# DEVICES
+
+@dataclass
+class Flavour:
+    channel: str  # "n" or "p"
+    thick: bool
+    threshold: tuple | None  # hvtp or lvtn
+
+
+def flavour(model):
+    name = model.removeprefix("sky130_fd_pr__")
+    known = {"nfet_01v8": ("n", False, None), "nfet_01v8_lvt": ("n", False, LVTN),
+             "pfet_01v8": ("p", False, None), "pfet_01v8_hvt": ("p", False, HVTP),
+             "pfet_01v8_lvt": ("p", False, LVTN), "nfet_g5v0d10v5": ("n", True, None)}
+    if name not in known:
+        raise SystemExit(f"swcore.py draws no {model}")
+    return Flavour(*known[name])
+
+
+@dataclass
+class Row:
+    """A finger row: diffusion from (x, y), gates bused on top, dummies at both ends."""
+
+    instance: object
+    dummies: int = 0
+    x: int = 0
+    y: int = 0
+
+    def __post_init__(self):
+        device = self.instance
+        self.kind = flavour(device.model)
+        self.fingers = int(device.number("nf", 1))
+        self.width = nm(device.number("w") / self.fingers)
+        self.length = nm(device.number("l"))
+        self.contact = 290 if self.kind.thick else 330  # source or drain between gates
+        self.to_tap = 500 if self.kind.thick else 400
+        self.below = 1100 if self.dummies else 500  # diffusion to the ring under it
+        self.above = BAR_GAP + BAR_METAL + 350
+
+    @property
+    def pitch(self):
+        return self.length + self.contact
+
+    @property
+    def gates(self):
+        return self.fingers + 2 * self.dummies
+
+    @property
+    def span(self):
+        return self.gates * self.pitch + self.contact
+
+    def stripe(self, j):
+        return self.x + j * self.pitch + self.contact // 2
+
+    def role(self, j):
+        inner = j - self.dummies
+        if inner < 0 or inner > self.fingers:
+            return "outer"
+        return "source" if inner % 2 == 0 else "drain"
+
+    def inner_box(self):
+        """The box that the guard ring encloses."""
+        return (self.x - self.to_tap, self.y - self.below,
+                self.x + self.span + self.to_tap, self.y + self.width + self.above)
+
+    def ring_box(self):
+        x0, y0, x1, y1 = self.inner_box()
+        return x0 - RING, y0 - RING, x1 + RING, y1 + RING
+
+    def centres(self):
+        """Middles of the first and last gate that the bar joins."""
+        first = self.x + self.contact + self.dummies * self.pitch + self.length // 2
+        return first, first + (self.fingers - 1) * self.pitch
+
+    def bar(self):
+        """The gate bar's met1."""
+        first, last = self.centres()
+        top = self.y + self.width + BAR_GAP
+        return first - 165, top, last + 165, top + BAR_METAL
+
+    def draw(self, sketch):
+        x, y, w = self.x, self.y, self.width
+        sketch.box(DIFF, x, y, x + self.span, y + w)
+        grow = HV if self.kind.thick else IMPLANT
+        sketch.box(NSDM if self.kind.channel == "n" else PSDM,
+                   x - IMPLANT, y - IMPLANT, x + self.span + IMPLANT, y + w + IMPLANT)
+        if self.kind.thick:
+            sketch.box(HVNTM, x - grow, y - grow, x + self.span + grow, y + w + grow)
+        if self.kind.threshold:
+            sketch.box(self.kind.threshold, x - VT, y - VT, x + self.span + VT, y + w + VT)
+
+        # sources and drains
+        for j in range(self.gates + 1):
+            c = self.stripe(j)
+            sketch.box(LI, c - 85, y + 40, c + 85, y + w - 40)
+            sketch.cuts(LICON, c - 85, y + 120, c + 85, y + w - 120)
+            sketch.cuts(MCON, c - 85, y + 120, c + 85, y + w - 120)
+            bottom = y if self.role(j) == "drain" else y - self.below - RING // 2
+            sketch.box(MET1, c - STRIPE // 2, bottom, c + STRIPE // 2, y + w)
+
+        # gates, the dummies tied down to the ring under the row
+        bar = self.bar()
+        for k in range(self.gates):
+            left = x + self.contact + k * self.pitch
+            if self.dummies <= k < self.gates - self.dummies:
+                sketch.box(POLY, left, y - ENDCAP, left + self.length, bar[1] + BAR)
+                middle = left + self.length // 2
+                sketch.box(LICON, middle - 85, bar[1] + 140, middle + 85, bar[1] + 310)
+                sketch.box(MCON, middle - 85, bar[1] + 140, middle + 85, bar[1] + 310)
+            else:
+                middle = left + self.length // 2
+                sketch.box(POLY, left, y - 700, left + self.length, y + w + ENDCAP)
+                sketch.box(LICON, middle - 85, y - 600, middle + 85, y - 430)
+                sketch.box(NPC, middle - 185, y - 700, middle + 185, y - 330)
+                sketch.box(LI, middle - 85, y - 700, middle + 85, y - 330)
+                sketch.box(MCON, middle - 85, y - 600, middle + 85, y - 430)
+        if self.dummies:
+            x0, y0, x1, _ = self.inner_box()
+            sketch.box(MET1, x0, y0, x1, y - 330)
+        first, last = self.centres()
+        half_gate = self.length // 2
+        sketch.box(POLY, first - max(half_gate, 145), bar[1], last + max(half_gate, 145), bar[1] + BAR)
+        sketch.box(NPC, first - 185, bar[1] + 40, last + 185, bar[1] + 410)
+        sketch.box(LI, first - 165, bar[1], last + 165, bar[1] + BAR)
+        sketch.box(MET1, *bar)
+
+    def drains_down(self, sketch, bottom):
+        """Each drain on met2 from its finger down to a bus that starts at `bottom`."""
+        for j in range(self.gates + 1):
+            if self.role(j) == "drain":
+                c = self.stripe(j)
+                sketch.box(MET2, c - STRIPE // 2, bottom, c + STRIPE // 2, self.y + self.width)
+                sketch.cuts(VIA1, c - STRIPE // 2, self.y, c + STRIPE // 2, self.y + self.width,
+                            margin=(55, 85))
+
+    def drain_span(self):
+        drains = [self.stripe(j) for j in range(self.gates + 1) if self.role(j) == "drain"]
+        return drains[0] - STRIPE // 2, drains[-1] + STRIPE // 2
+
+
+def mim(sketch, instance, x, y, cuts=True):
+    """Capm with its lower left corner at (x, y) and the top plate on met4; returns the capm box."""
+    w, l = nm(instance.number("w")), nm(instance.number("l"))
+    sketch.box(CAPM, x, y, x + w, y + l)
+    sketch.box(MET4, x + 100, y + 100, x + w - 100, y + l - 100)
+    if cuts:
+        sketch.cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300)
+    return x, y, x + w, y + l
+
+
+# ONE HALF
+
+def half(cell, core, side, names, nets):
+    """One switch with its driver, coupling MIM and shunt stack, drawn outward from the axis."""
+    sketch = Sketch(cell, side)
+    switch = Row(core.instance(names["switch"]), dummies=1)
+    lower = Row(core.instance(names["driver_n"]))
+    upper = Row(core.instance(names["driver_p"]))
+    coupling = core.instance(names["gate_mim"])
+    top_shunt, bottom_shunt = (core.instance(name) for name in names["shunt"])
+
+    # SHUNT STACK
+    # The lower MIM's bottom plate is VSS and meets its twin's on the axis.
+    inner = mim(sketch, bottom_shunt, 1500, 0)
+    gap = 1000 + PLATE_GAP + PLATE
+    outer = mim(sketch, top_shunt, inner[2] + gap, 0)
+    sketch.box(MET3, 0, -PLATE, inner[2] + PLATE, inner[3] + PLATE)
+    sketch.box(MET3, outer[0] - 1000, -PLATE, outer[2] + PLATE, outer[3] + PLATE)
+    sketch.cuts(VIA3, outer[0] - 1000, 300, outer[0] - 400 + 90, outer[3] - 300)
+    sketch.box(MET4, inner[0] + 100, inner[1] + 100, outer[0] - 335, inner[3] - 100)
+    sketch.label(4, nets["middle"], (inner[0] + inner[2]) // 2, (inner[1] + inner[3]) // 2)
+
+    # DRAIN BUS
+    bus = max(inner[3], outer[3]) + 140 + PLATE_GAP
+    switch.x = SPINE - 100 + RING + switch.to_tap
+    switch.y = bus + BUS + 300 + RING + switch.below
+    x0, x1 = switch.drain_span()
+    sketch.box(MET2, x0, bus, x1, bus + BUS)
+    landing = (outer[0] + 1000, bus, min(outer[2] - 1000, x1), bus + BUS)
+    sketch.stack(2, 4, *landing)
+    sketch.box(MET4, landing[0], outer[3] - 300, landing[2], landing[3])
+    sketch.label(2, nets["drain"], (x0 + x1) // 2, bus + BUS // 2)
+
+    # SWITCH
+    switch.draw(sketch)
+    switch.drains_down(sketch, bus)
+    ring(sketch, *switch.inner_box(), well_tap=False)
+    rx0, ry0, rx1, ry1 = switch.ring_box()
+    sketch.box(HVI, rx0 - HV, ry0 - HV, rx1 + HV, ry1 + HV)
+    bar = switch.bar()
+    sketch.stack(1, 3, *bar)
+
+    # GATE COUPLING
+    base = ry1 + 600
+    plate = mim(sketch, coupling, 1500, base)
+    sketch.box(MET3, plate[0] - PLATE, bar[1] - 100, plate[2] + PLATE, plate[3] + PLATE)
+    sketch.label(3, nets["gate"], (bar[0] + bar[2]) // 2, (bar[1] + ry1) // 2)
+
+    # LAST DRIVER
+    output = plate[3] + 140 + PLATE_GAP
+    lower.x = SPINE - 100 + RING + lower.to_tap
+    upper.x = lower.ring_box()[2] + 1500 + RING + upper.to_tap
+    # both gate bars at one height
+    top = output + BUS + 300 + RING + max(row.below + row.width for row in (lower, upper))
+    for row in (lower, upper):
+        row.y = top - row.width
+        row.draw(sketch)
+        row.drains_down(sketch, output)
+    ring(sketch, *lower.inner_box(), well_tap=False)
+    ring(sketch, *upper.inner_box(), well_tap=True)
+    wx0, wy0, wx1, wy1 = upper.ring_box()
+    sketch.box(NWELL, wx0 - WELL, wy0 - WELL, wx1 + WELL, wy1 + WELL)
+    x0, x1 = lower.drain_span()[0], upper.drain_span()[1]
+    sketch.stack(2, 4, x0, output, x1, output + BUS)
+    sketch.box(MET4, x0, plate[3] - 300, x1, output + BUS)
+    sketch.label(2, nets["driver"], (x0 + x1) // 2, output + BUS // 2)
+
+    # driver input
+    for row in (lower, upper):
+        sketch.stack(1, 2, *row.bar())
+    low_bar, high_bar = lower.bar(), upper.bar()
+    sketch.box(MET2, low_bar[2] - 500, low_bar[1], high_bar[0] + 500, low_bar[3])
+    sketch.label(2, nets["input"], (low_bar[2] + high_bar[0]) // 2, (low_bar[1] + low_bar[3]) // 2)
+
+    return {"top": max(lower.ring_box()[3], upper.ring_box()[3]), "well": upper.ring_box(),
+            "shunt": inner, "width": max(outer[2], upper.ring_box()[2], plate[2]) + PLATE}
+
+
+# TOP
+
+HALVES = (
+    (-1, {"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp",
+          "shunt": ("xshp1", "xshp2")}),
+    (1, {"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn",
+         "shunt": ("xshn1", "xshn2")}),
+)
+
+
+def nets_of(core, names):
+    """Label texts, with ports spelled as in the .subckt line."""
+    switch = core.instance(names["switch"])
+    top, bottom = (core.instance(name) for name in names["shunt"])
+    driver = core.instance(names["driver_n"])
+    nets = {"drain": switch.nodes[0], "gate": switch.nodes[1], "middle": top.nodes[1],
+            "driver": driver.nodes[0], "input": driver.nodes[1]}
+    return {key: net.upper() if net in core.ports else net for key, net in nets.items()}
+
+
+def draw(folder=CELLS):
+    core = read_cell("swcore", folder)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("swcore")
+    halves = [half(cell, core, side, names, nets_of(core, names)) for side, names in HALVES]
+    axis = Sketch(cell)
+    top = max(h["top"] for h in halves)
+
+    # VSS SPINE
+    # It joins every substrate ring and the shunt stacks' bottom plates.
+    axis.box(MET1, -SPINE, 0, SPINE, top)
+    shunt = halves[0]["shunt"]
+    axis.stack(1, 3, -SPINE + 100, shunt[1] + 500, SPINE - 100, shunt[3] - 500)
+    axis.label(1, "VSS", 0, top // 2)
+
+    # VDD STRAP
+    strap = top + 600
+    for side, h in zip((-1, 1), halves):
+        x0, _, x1, y1 = h["well"]
+        Sketch(cell, side).box(MET1, x0, y1 - RING, x1, strap + 1000)
+    width = max(h["width"] for h in halves)
+    left, right = -halves[0]["well"][2], halves[1]["well"][2]
+    axis.box(MET1, left, strap, right, strap + 1000)
+    axis.label(1, "VDD", 0, strap + 500)
+    return library, width
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw swcore from its SPICE cell.")
+    parser.add_argument("--cells", default=CELLS, type=Path, help="folder of the SPICE cells")
+    parser.add_argument("--out", default=ROOT / "build" / "gds" / "swcore.gds", type=Path)
+    args = parser.parse_args()
+    library, _ = draw(args.cells)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
