@@ -27,13 +27,15 @@ DESIGN = {
 }
 
 DEFAULT_CORNERS = ("tt", "slow_hot")
+EXTRACTED = CELLS.parent / "build" / "extracted"  # written by signoff extract
+WIRING_MATCH = 0.02  # the layout is mirrored
 
 # instances of each half of swcore
 HALVES = (
     {"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp",
-     "shunt": ("xshp1", "xshp2"), "wire": "cw_dp"},
+     "shunt": ("xshp1", "xshp2")},
     {"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn",
-     "shunt": ("xshn1", "xshn2"), "wire": "cw_dn"},
+     "shunt": ("xshn1", "xshn2")},
 )
 
 
@@ -57,7 +59,7 @@ class Sizes:
     driver_p: Transistor
     gate_mim_side: float
     shunt_side: float  # each of the two MIMs in series
-    drain_wire: float
+    drain_wire: float  # every extracted wiring capacitor on the drain
 
 
 def unmultiplied(instance):
@@ -98,21 +100,29 @@ def shunt_stack(cell, names, drain, ground):
     return sides[0]
 
 
-def half_sizes(cell, names):
+def drain_wiring(extracted, drain):
+    """Sum of the extracted wiring capacitors with one end on the drain."""
+    wires = [i for i in extracted.instances.values() if i.model is None and i.name[0] == "c"
+             and drain in i.nodes]
+    if not wires:
+        raise BudgetError(f"{extracted.source}: no wiring capacitor on {drain}")
+    if any(not isinstance(wire.value, float) for wire in wires):
+        raise BudgetError(f"{extracted.source}: a capacitor on {drain} has no numeric value")
+    return sum(wire.value for wire in wires)
+
+
+def half_sizes(cell, names, extracted):
     switch = unmultiplied(cell.instance(names["switch"]))
     drain, gate, ground = switch.nodes[:3]
     driver_n, driver_p = (cell.instance(names[key]) for key in ("driver_n", "driver_p"))
     gate_mim = cell.instance(names["gate_mim"])
-    wire = cell.instance(names["wire"])
 
     # everything on the drain must be counted in C_S
-    counted = {switch.name, names["shunt"][0], wire.name}
+    counted = {switch.name, names["shunt"][0]}
     on_drain = {i.name for i in cell.instances.values() if drain in i.nodes}
     if on_drain != counted:
         raise BudgetError(f"{cell.source}: drain {drain} carries {', '.join(sorted(on_drain))}, "
                           f"and the budget counts {', '.join(sorted(counted))}")
-    if set(wire.nodes) != {drain, ground} or not isinstance(wire.value, float):
-        raise BudgetError(f"{cell.source}: {wire.name} is not a capacitor from {drain} to {ground}")
     if set(gate_mim.nodes) != {driver_n.nodes[0], gate} or driver_p.nodes[0] != driver_n.nodes[0]:
         raise BudgetError(f"{cell.source}: {gate_mim.name} does not couple the last driver "
                           f"to the gate of {switch.name}")
@@ -123,18 +133,26 @@ def half_sizes(cell, names):
         driver_p=transistor(driver_p),
         gate_mim_side=mim_side(gate_mim),
         shunt_side=shunt_stack(cell, names["shunt"], drain, ground),
-        drain_wire=wire.value,
+        drain_wire=drain_wiring(extracted, drain),
     )
 
 
-def read_sizes(folder=CELLS):
-    """Sizes of one half of the swcore cell. The budget doubles one half, so both must agree."""
+def read_sizes(folder=CELLS, extracted_folder=EXTRACTED):
+    """Sizes of one half of swcore, with the drain wiring of its extracted layout. The budget
+    doubles one half, so both must agree."""
+    if not (Path(extracted_folder) / "swcore.spice").is_file():
+        raise BudgetError(f"{extracted_folder}: no extracted swcore (make budget extracts it)")
     try:
         cell = read_cell("swcore", folder)
-        positive, negative = (half_sizes(cell, names) for names in HALVES)
+        extracted = read_cell("swcore", extracted_folder)
+        positive, negative = (half_sizes(cell, names, extracted) for names in HALVES)
     except CellError as error:
         raise BudgetError(str(error)) from None
-    if positive != negative:
+    wiring = (positive.drain_wire, negative.drain_wire)
+    if abs(wiring[0] - wiring[1]) > WIRING_MATCH * max(wiring):
+        raise BudgetError(f"{extracted_folder}: drain wiring differs between the halves "
+                          f"({wiring[0] * 1e15:.1f} and {wiring[1] * 1e15:.1f} fF)")
+    if replace(positive, drain_wire=0.0) != replace(negative, drain_wire=0.0):
         raise BudgetError(f"{cell.source}: the two halves differ ({positive} against {negative})")
     return positive
 
@@ -431,7 +449,7 @@ def report(corner, core, results, l_cm, limits, best, widest, sizes, design=DESI
     single("Ron Cout, ps", f"{core.r_on * core.c_out * 1e12:.2f}")
     single("shunt MIM, fF", f"{core.c_mim * 1e15:.1f}",
            f"two {sizes.shunt_side:g} um squares in series")
-    single("shunt capacitance each side (switch + MIM + wire), fF", f"{core.c_s * 1e15:.1f}")
+    single("shunt capacitance each side (switch + MIM + extracted wiring), fF", f"{core.c_s * 1e15:.1f}")
     single("alpha = Cout/C_S", f"{core.alpha:.3f}")
     single("L_CM each side (2f0 with C_S at tt), nH", f"{l_cm * 1e9:.2f}")
     single("common-mode peak, GHz", f"{1 / (2 * math.pi * math.sqrt(l_cm * core.c_s)) / 1e9:.2f}",
@@ -464,12 +482,12 @@ def report(corner, core, results, l_cm, limits, best, widest, sizes, design=DESI
     return "\n".join(lines)
 
 
-def run(tables_dir, names, limits_path=LIMITS, design=DESIGN, cells=CELLS):
+def run(tables_dir, names, limits_path=LIMITS, design=DESIGN, cells=CELLS, extracted=EXTRACTED):
     corners = read_corners(limits_path)
     chosen = select_corners(list(names), corners)
     if "tt" not in corners:
         raise BudgetError("the budget tunes L_CM at tt, and no tt corner is locked")
-    sizes = read_sizes(cells)
+    sizes = read_sizes(cells, extracted)
     factors = (classef2.class_e(), classef2.class_ef2())
     tables_dir = Path(tables_dir)
     typical = stage(load_tables(tables_dir / "tt", sizes), corners["tt"].vdd, sizes, design)
@@ -493,9 +511,11 @@ def main(argv=None):
     parser.add_argument("--corner", nargs="+", default=list(DEFAULT_CORNERS), metavar="NAME")
     parser.add_argument("--limits", default=str(LIMITS), help="locked limits file")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the SPICE cells")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the extracted swcore")
     args = parser.parse_args(argv)
     try:
-        print(run(args.tables, args.corner, args.limits, cells=args.cells))
+        print(run(args.tables, args.corner, args.limits, cells=args.cells,
+                  extracted=args.extracted))
     except (TableError, BudgetError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

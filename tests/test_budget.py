@@ -22,19 +22,34 @@ xshp1 DP shp sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt}
 xshp2 shp {shunt_ground} sky130_fd_pr__cap_mim_m3_1 w={shunt_lower} l={shunt_lower}
 xshn1 DN shn sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt}
 xshn2 shn VSS sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt}
-cw_dp DP VSS {wire}    $ wire load estimate
-cw_dn DN VSS {wire}
 {extra}
 .ends swcore
 """
+EXTRACTED = """\
+* swcore extracted, written by the test
+.subckt swcore INP INN VBP VBN DP DN VDD VSS
+X0 DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+Cw0 DP VSS {wire}
+Cw1 DP shp 4f
+Cw2 DN VSS {wire_n}
+Cw3 DN shn 4f
+Cw4 gp VSS 9f
+.ends swcore
+"""
 CELL = {"driver_n": 30, "driver_p": 68, "gate_mim": 35, "switch_p": 180, "switch_n": 180,
-        "shunt": 15, "shunt_lower": 15, "shunt_ground": "VSS", "wire": "10f", "extra": ""}
+        "shunt": 15, "shunt_lower": 15, "shunt_ground": "VSS", "wire": "6f", "wire_n": "6f", "extra": ""}
 
 
 def write_cell(folder, **changes):
     values = {**CELL, **changes}
     (folder / "swcore.spice").write_text(SWCORE.format(**values))
+    (folder / "extracted").mkdir(exist_ok=True)
+    (folder / "extracted" / "swcore.spice").write_text(EXTRACTED.format(**values))
     return folder
+
+
+def read_sizes(folder):
+    return budget.read_sizes(folder, folder / "extracted")
 
 
 # SYNTHETIC TABLES
@@ -132,13 +147,13 @@ def test_mim_capacitance_inside_and_outside():
 
 
 def test_missing_table_folder_fails(tmp_path):
-    sizes = budget.read_sizes(write_cell(tmp_path))
+    sizes = read_sizes(write_cell(tmp_path))
     with pytest.raises(TableError, match="no tables"):
         budget.load_tables(tmp_path / "tt", sizes)
 
 
 def test_missing_table_file_fails(tmp_path):
-    sizes = budget.read_sizes(write_cell(tmp_path))
+    sizes = read_sizes(write_cell(tmp_path))
     (tmp_path / "tt").mkdir()
     with pytest.raises(TableError, match="switch_nfet_g5v0d10v5_l0.5.csv: table not found"):
         budget.load_tables(tmp_path / "tt", sizes)
@@ -147,12 +162,12 @@ def test_missing_table_file_fails(tmp_path):
 # SIZES FROM THE CELL
 
 def test_sizes_come_from_the_cell(tmp_path):
-    sizes = budget.read_sizes(write_cell(tmp_path))
+    sizes = read_sizes(write_cell(tmp_path))
     assert sizes.switch == budget.Transistor("nfet_g5v0d10v5", 180.0, 0.5)
     assert sizes.driver_n == budget.Transistor("nfet_01v8", 30.0, 0.15)
     assert sizes.driver_p == budget.Transistor("pfet_01v8", 68.0, 0.15)
     assert (sizes.gate_mim_side, sizes.shunt_side) == (35.0, 15.0)
-    assert sizes.drain_wire == pytest.approx(10e-15)
+    assert sizes.drain_wire == pytest.approx(10e-15)  # both wiring capacitors on DP
 
 
 def test_project_swcore_reads():
@@ -162,7 +177,7 @@ def test_project_swcore_reads():
 
 @pytest.mark.parametrize("width", [180, 90])
 def test_stage_follows_the_cell_width(tmp_path, width):
-    sizes = budget.read_sizes(write_cell(tmp_path, switch_p=width, switch_n=width))
+    sizes = read_sizes(write_cell(tmp_path, switch_p=width, switch_n=width))
     vdd = 1.8
     core = budget.stage(corner_tables(), vdd, sizes)
 
@@ -185,9 +200,9 @@ def test_stage_follows_the_cell_width(tmp_path, width):
 
 
 def test_stage_follows_the_driver_width(tmp_path):
-    narrow = budget.stage(corner_tables(), 1.8, budget.read_sizes(write_cell(tmp_path)))
+    narrow = budget.stage(corner_tables(), 1.8, read_sizes(write_cell(tmp_path)))
     wide = budget.stage(corner_tables(), 1.8,
-                        budget.read_sizes(write_cell(tmp_path, driver_n=60, driver_p=136)))
+                        read_sizes(write_cell(tmp_path, driver_n=60, driver_p=136)))
     assert wide.predrv_power == pytest.approx(2 * narrow.predrv_power, rel=1e-9)
 
 
@@ -198,10 +213,12 @@ def test_stage_follows_the_driver_width(tmp_path):
     ({"extra": "xpad DP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5"}, "drain dp carries"),
     ({"switch_n": 200}, "halves differ"),
     ({"switch_p": 200}, "halves differ"),
+    ({"wire_n": "12f"}, "drain wiring differs"),
+    ({"wire": "{cw}"}, "no numeric value"),
 ])
 def test_cell_that_the_budget_cannot_read_fails(tmp_path, changes, message):
     with pytest.raises(BudgetError, match=message):
-        budget.read_sizes(write_cell(tmp_path, **changes))
+        read_sizes(write_cell(tmp_path, **changes))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -212,7 +229,7 @@ def test_size_the_budget_would_misread_fails(tmp_path, old, new, message):
     path = write_cell(tmp_path) / "swcore.spice"
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(BudgetError, match=message):
-        budget.read_sizes(tmp_path)
+        read_sizes(tmp_path)
 
 
 def test_missing_stack_mim_fails(tmp_path):
@@ -221,9 +238,17 @@ def test_missing_stack_mim_fails(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().splitlines()
                               if not line.startswith("xshp2")))
     with pytest.raises(BudgetError, match="no instance xshp2"):
-        budget.read_sizes(tmp_path)
+        read_sizes(tmp_path)
+
+
+def test_missing_extraction_fails(tmp_path):
+    write_cell(tmp_path)
+    with pytest.raises(BudgetError, match="no extracted swcore"):
+        budget.read_sizes(tmp_path, tmp_path / "elsewhere")
 
 
 def test_missing_cell_fails(tmp_path):
+    write_cell(tmp_path)
+    (tmp_path / "swcore.spice").unlink()
     with pytest.raises(BudgetError, match="cell file not found"):
-        budget.read_sizes(tmp_path)
+        read_sizes(tmp_path)
