@@ -3,11 +3,12 @@ CONFIG := signoff/hunt_switch.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/hunt_switch.limits.toml | head -4)
 PYTHON ?= python3
 STAMP := build/.setup
+GDS := build/gds/swcore.gds
 TABLES := build/tables/.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout pex model datasheet corner
+.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout plot pex model datasheet corner
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -38,11 +39,27 @@ wake rfgap idle pd cm loop startup balun: $(STAMP) corner
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: $(STAMP)
+# LAYOUT
+$(GDS): $(STAMP) layout/swcore.py hunt_switch/cells.py cells/swcore.spice
+	$(PYTHON) layout/swcore.py --out $@
+
+layout: $(GDS)
+
+plot: $(GDS)
+	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/swcore.png
+
+# core sign-off, then the top-level benches on its extraction
+pex: $(GDS) corner
+	signoff run signoff/swcore.toml
+	@for bench in pa wake cm; do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/pex/$$bench-$(CORNER) || exit 1; \
+	done
+
+check: $(STAMP) $(GDS)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-layout pex model datasheet:
+model datasheet:
 	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2; exit 2
