@@ -3,12 +3,14 @@ CONFIG := signoff/hunt_switch.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/hunt_switch.limits.toml | head -4)
 PYTHON ?= python3
 STAMP := build/.setup
+GDS := build/gds/swcore.gds
+EXTRACTED := build/extracted/swcore.spice
 TABLES := build/tables/.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout pex model datasheet corner \
-	crossings seeds
+.PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout plot pex model datasheet \
+	corner crossings seeds
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -26,7 +28,7 @@ $(TABLES): $(STAMP) hunt_switch/tables.py hunt_switch/cells.py cells/swcore.spic
 
 tables: $(TABLES)
 
-budget: $(TABLES)
+budget: $(TABLES) $(EXTRACTED)
 	$(PYTHON) -m hunt_switch.budget --tables build/tables
 
 bench: $(STAMP) corner
@@ -48,11 +50,30 @@ seeds: $(STAMP)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: $(STAMP)
+# LAYOUT
+$(GDS): $(STAMP) layout/swcore.py hunt_switch/cells.py cells/swcore.spice
+	$(PYTHON) layout/swcore.py --out $@
+
+layout: $(GDS)
+
+$(EXTRACTED): $(GDS)
+	signoff extract signoff/swcore.toml swcore
+
+plot: $(GDS)
+	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/swcore.png
+
+# core sign-off, then the top-level benches on its extraction
+pex: $(GDS) corner
+	signoff run signoff/swcore.toml
+	@for bench in pa wake cm; do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/pex/$$bench-$(CORNER) || exit 1; \
+	done
+
+check: $(STAMP) $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-layout pex model datasheet:
+model datasheet:
 	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2; exit 2
