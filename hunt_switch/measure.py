@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from hunt_switch.budget import DESIGN
+
 F0 = 2.44e9
 R_LOAD = 50.0
 WINDOW_CYCLES = 10
@@ -14,6 +16,10 @@ H2_AGREE_DB = 1.0
 WAKE_BAND_DB = 1.0
 GAP_MIN_CYCLES = 10
 TONE_FLOOR_DBM = -200.0
+
+# The switch threshold is not recorded. The gate bias VBG is set this far above it, and VBG is
+# the gate's mean, so the gate's mean less this stands for the threshold.
+VBG_ABOVE_VTH = DESIGN["enbias"]["vbg_above_vth"]
 
 PA_COLUMNS = ["rfout", "emf", "rfin", "vdd", "idd", "dp", "dn", "shp", "shn",
               "gp", "gn", "vbp", "vbn", "inp", "inn"]
@@ -101,6 +107,18 @@ def skew(t, rising_wave, falling_wave, level, t0, t1, f0=F0):
     return float(np.mean(offset[paired]))
 
 
+def turn_on_drain(t, gate, drain, t0, t1, f0=F0):
+    """Mean drain voltage at the gate's rising crossings of the switch threshold, one a cycle."""
+    threshold = average(t, gate, t0, t1, f0) - VBG_ABOVE_VTH
+    edges = crossings(t, gate, threshold, True)
+    edges = edges[(edges >= t0) & (edges < t1)]
+    cycles = int(round((t1 - t0) * f0))
+    if len(edges) != cycles:
+        raise MeasureError(f"the gate rises through its threshold {len(edges)} times "
+                           f"in {cycles} cycles")
+    return float(np.mean(np.interp(edges, t, drain)))
+
+
 def window_figures(t, w, t0, t1):
     v1 = harmonic(t, w["rfout"], t0, t1, 1)
     v2 = harmonic(t, w["rfout"], t0, t1, 2)
@@ -138,6 +156,10 @@ def pa(t, w, f0=F0):
     mask = (t >= first[0]) & (t <= second[1])
     vmid = 0.5 * average(t, w["vdd"], *second)
     pae = 100.0 * (b["pout"] - b["pin"]) / b["pdc"]
+
+    # the half further from zero-voltage switching, with its sign
+    vd_on = max((turn_on_drain(t, w[gate], w[drain], *second)
+                 for gate, drain in (("vbp", "dp"), ("vbn", "dn"))), key=abs)
     return {
         "pout_dbm": dbm(b["pout"]),
         "pae_pct": pae,
@@ -146,6 +168,7 @@ def pa(t, w, f0=F0):
         "idd_ma": 1e3 * b["idd"],
         "pin_dbm": dbm(b["pin"]),
         "vd_peak_v": float(max(np.max(w["dp"][mask]), np.max(w["dn"][mask]))),
+        "vd_on_v": vd_on,
         "mim_peak_v": mim_peak(w, mask),
         "duty_pct": duty(t, w["inp"], vmid, *second),
         "duty_n_pct": duty(t, w["inn"], vmid, *second),

@@ -90,6 +90,60 @@ def test_skew_sign_follows_the_later_rail():
     assert measure.pa(t, w)["skew_ps"] == pytest.approx(7.0, abs=0.2)
 
 
+def turn_on_waves(t):
+    """Gates of 1.3 V mean and 0.8 V peak; each drain has a sine and a cosine part."""
+    w = pa_waves(t)
+    w["dp"] = 2.5 + 1.5 * np.sin(W0 * t) + 0.5 * np.cos(W0 * t)
+    w["dn"] = 2.0 - 1.0 * np.sin(W0 * t) - 0.5 * np.cos(W0 * t)
+    return w
+
+
+def turn_on_expected():
+    # the P gate rises through 0.95 V where cos = -0.35/0.8 and sin < 0
+    cosine = -0.35 / 0.8
+    sine = -np.sqrt(1 - cosine**2)
+    return 2.5 + 1.5 * sine + 0.5 * cosine, 2.0 + 1.0 * sine + 0.5 * cosine
+
+
+def test_turn_on_drain_known_answer():
+    t = timebase(points=2000)
+    w = turn_on_waves(t)
+    p_on, n_on = turn_on_expected()
+    assert p_on == pytest.approx(0.932, abs=1e-3)
+    assert n_on == pytest.approx(0.882, abs=1e-3)
+    window = (20 / F0, 30 / F0)
+    assert measure.turn_on_drain(t, w["vbp"], w["dp"], *window) == pytest.approx(p_on, abs=0.01)
+    assert measure.turn_on_drain(t, w["vbn"], w["dn"], *window) == pytest.approx(n_on, abs=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pa_prints_the_worse_turn_on_in_either_order(swap):
+    t = timebase(points=2000)
+    w = turn_on_waves(t)
+    if swap:
+        w["dp"], w["dn"] = w["dn"], w["dp"]
+        w["vbp"], w["vbn"] = w["vbn"], w["vbp"]
+    assert measure.pa(t, w)["vd_on_v"] == pytest.approx(turn_on_expected()[0], abs=0.01)
+
+
+def test_pa_keeps_the_sign_of_a_drain_below_ground():
+    t = timebase(points=2000)
+    w = turn_on_waves(t)
+    w["dn"] = w["dn"] - 2.0
+    assert measure.pa(t, w)["vd_on_v"] == pytest.approx(turn_on_expected()[1] - 2.0, abs=0.01)
+
+
+def test_turn_on_drain_needs_one_rising_crossing_a_cycle():
+    t = timebase(points=2000)
+    w = turn_on_waves(t)
+    window = (20 / F0, 30 / F0)
+    with pytest.raises(MeasureError, match="0 times in 10 cycles"):
+        measure.turn_on_drain(t, np.full_like(t, 1.3), w["dp"], *window)
+    doubled = 1.3 + 0.8 * np.cos(2 * W0 * t)
+    with pytest.raises(MeasureError, match="20 times in 10 cycles"):
+        measure.turn_on_drain(t, doubled, w["dp"], *window)
+
+
 def test_pa_refuses_an_unsettled_run():
     t = timebase()
     w = pa_waves(t)
@@ -268,6 +322,7 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "pout_dbm = 9.999" in out
     assert "h2_dbc = -40.00" in out
+    assert "vd_on_v = " in out
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
@@ -279,6 +334,15 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "pa.dat").write_text("0 1 2\nnot numbers here\n")
     assert measure.main(["pa", "--dir", str(tmp_path)]) == 1
     assert "unreadable" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_gate_that_never_switches(tmp_path, capsys):
+    t = timebase()
+    w = pa_waves(t)
+    w["vbn"] = np.full_like(t, 1.3)
+    write(tmp_path / "pa.dat", t, w, measure.PA_COLUMNS)
+    assert measure.main(["pa", "--dir", str(tmp_path)]) == 1
+    assert "threshold 0 times" in capsys.readouterr().err
 
 
 def test_main_fails_on_missing_columns(tmp_path, capsys):
