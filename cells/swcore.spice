@@ -2,12 +2,15 @@
 .subckt swcore INP INN VBP VBN DP DN VDD VSS
 
 * LAST DRIVERS
-* Each drives about 0.38 pF (2.5 pF coupling in series with the switch gate). 30/68 um gives
-* about 20 ps edges; against 20/45 um it buys 0.4 dB of output power for 0.1 mW of drive.
+* Each drives about 0.38 pF (2.5 pF coupling in series with the switch gate). The pull-up is a
+* 115 um pfet_01v8_hvt: in power-down both predrv outputs rest high and this PMOS sits off with
+* VGS = 0, where a 68 um pfet_01v8 leaked 2.5 uA at fast_hot and the hvt device leaks under
+* 1 nA. Its threshold is about 0.24 V higher, so 115 um (against 68 um of pfet_01v8) keeps the
+* gate edges at slow_cold at 86/60 ps 10-90% (rise/fall). 20 fingers of 5.75 um, 6 of 5 um.
 xdpn gp INP VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
-xdpp gp INP VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.15 nf=12 ad=9.86 as=11.5 pd=35.2 ps=40.6
+xdpp gp INP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=115 l=0.15 nf=20 ad=16.675 as=18.3425 pd=63.3 ps=69.63
 xdnn gn INN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
-xdnp gn INN VDD VDD sky130_fd_pr__pfet_01v8 w=68 l=0.15 nf=12 ad=9.86 as=11.5 pd=35.2 ps=40.6
+xdnp gn INN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=115 l=0.15 nf=20 ad=16.675 as=18.3425 pd=63.3 ps=69.63
 cw_gp gp VSS 15f    $ wire load estimate
 cw_gn gn VSS 15f    $ wire load estimate
 
