@@ -34,3 +34,9 @@ on ENB stays small. The worst output duty over the four corners is now 48.7% (sl
 A transient of inbuf with the bench's source and load (80 ns, duty taken over the last 40
 carrier cycles at VDD/2), swept over header and PMOS widths at each corner with the plain
 corner headers. The scan decks were scratch files and are not kept in the repository.
+
+## Later
+
+The drive-symmetry retune (see predrv-tg-rise.md) made the inverter 36/8 um with a 72 um hvt
+header, because its pull-up also charges predrv rail b through the transmission gate. The
+0.4 pF MIM on the virtual supply is unchanged.

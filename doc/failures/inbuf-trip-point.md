@@ -40,3 +40,10 @@ Open. The output duty error of up to 1.3% corresponds to an H2 of about -28 dBc 
 alone, within the -25 dBc limit but not the -35 dBc stretch goal. The duty-correction loop on
 the rails' averages remains the way to close the gap, and the pa bench's duty figure, not V_M,
 is the one to judge it by.
+
+## Later
+
+The 12/3.5 um inverter became 36/8 um in the drive-symmetry retune (predrv-tg-rise.md), sized by
+H2 at the pa bench rather than by inbuf's own duty: -41.0, -38.4, -46.9 and -37.2 dBc at
+slow_cold, slow_hot, tt and fast_hot with no duty-correction loop. The trip point still moves
+with temperature as described above.
