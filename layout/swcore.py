@@ -278,13 +278,12 @@ class Row:
         return drains[0] - STRIPE // 2, drains[-1] + STRIPE // 2
 
 
-def mim(sketch, instance, x, y, cuts=True):
+def mim(sketch, instance, x, y):
     """Capm with its lower left corner at (x, y) and the top plate on met4; returns the capm box."""
     w, l = nm(instance.number("w")), nm(instance.number("l"))
     sketch.box(CAPM, x, y, x + w, y + l)
     sketch.box(MET4, x + 100, y + 100, x + w - 100, y + l - 100)
-    if cuts:
-        sketch.cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300)
+    sketch.cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300)
     return x, y, x + w, y + l
 
 
@@ -363,7 +362,7 @@ def half(cell, core, side, names, nets):
     sketch.label(2, nets["input"], (low_bar[2] + high_bar[0]) // 2, (low_bar[1] + low_bar[3]) // 2)
 
     return {"top": max(lower.ring_box()[3], upper.ring_box()[3]), "well": upper.ring_box(),
-            "shunt": inner, "width": max(outer[2], upper.ring_box()[2], plate[2]) + PLATE}
+            "shunt": inner}
 
 
 # TOP
@@ -379,10 +378,11 @@ HALVES = (
 def nets_of(core, names):
     """Label texts, with ports spelled as in the .subckt line."""
     switch = core.instance(names["switch"])
-    top, bottom = (core.instance(name) for name in names["shunt"])
+    top = core.instance(names["shunt"][0])
     driver = core.instance(names["driver_n"])
-    nets = {"drain": switch.nodes[0], "gate": switch.nodes[1], "middle": top.nodes[1],
-            "driver": driver.nodes[0], "input": driver.nodes[1]}
+    nets = {"drain": switch.nodes[0], "gate": switch.nodes[1], "ground": switch.nodes[2],
+            "middle": top.nodes[1], "driver": driver.nodes[0], "input": driver.nodes[1],
+            "supply": core.instance(names["driver_p"]).nodes[2]}
     return {key: net.upper() if net in core.ports else net for key, net in nets.items()}
 
 
@@ -390,7 +390,8 @@ def draw(folder=CELLS):
     core = read_cell("swcore", folder)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("swcore")
-    halves = [half(cell, core, side, names, nets_of(core, names)) for side, names in HALVES]
+    nets = [nets_of(core, names) for _, names in HALVES]
+    halves = [half(cell, core, side, names, net) for (side, names), net in zip(HALVES, nets)]
     axis = Sketch(cell)
     top = max(h["top"] for h in halves)
 
@@ -399,18 +400,17 @@ def draw(folder=CELLS):
     axis.box(MET1, -SPINE, 0, SPINE, top)
     shunt = halves[0]["shunt"]
     axis.stack(1, 3, -SPINE + 100, shunt[1] + 500, SPINE - 100, shunt[3] - 500)
-    axis.label(1, "VSS", 0, top // 2)
+    axis.label(1, nets[0]["ground"], 0, top // 2)
 
     # VDD STRAP
     strap = top + 600
     for side, h in zip((-1, 1), halves):
         x0, _, x1, y1 = h["well"]
         Sketch(cell, side).box(MET1, x0, y1 - RING, x1, strap + 1000)
-    width = max(h["width"] for h in halves)
     left, right = -halves[0]["well"][2], halves[1]["well"][2]
     axis.box(MET1, left, strap, right, strap + 1000)
-    axis.label(1, "VDD", 0, strap + 500)
-    return library, width
+    axis.label(1, nets[0]["supply"], 0, strap + 500)
+    return library
 
 
 def main():
@@ -418,7 +418,7 @@ def main():
     parser.add_argument("--cells", default=CELLS, type=Path, help="folder of the SPICE cells")
     parser.add_argument("--out", default=ROOT / "build" / "gds" / "swcore.gds", type=Path)
     args = parser.parse_args()
-    library, _ = draw(args.cells)
+    library = draw(args.cells)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
     print(f"wrote {args.out}")
