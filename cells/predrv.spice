@@ -36,12 +36,10 @@ xs4bp b4 b3 VDDG VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 nf=7 ad=5.22 as=5.22 
 * CROSS-COUPLED PAIRS
 * Weak inverters between the rails pull the complementary edges together without fighting the
 * drive. No footers: in power-down their supply is open and both of their nodes sit at VSS, so
-* no current can flow.
-xxb1n b1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width at the splitter
-xxb1p b1 a1 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xxa1n a1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxa1p a1 b1 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xxb2n b2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* no current can flow. The splitter has no pair. With the carrier removed its nodes rest near the
+* inbuf's trip point, and a pair there either latches onto the inbuf output through the
+* transmission gate or closes an odd loop with stage 2, and the rails oscillate (idle bench).
+xxb2n b2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 xxb2p b2 a2 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xxa2n a2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxa2p a2 b2 VDDG VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

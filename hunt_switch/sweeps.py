@@ -14,8 +14,8 @@ CROSSINGS = "benches/crossings.toml"
 CONFIG = "signoff/hunt_switch.toml"
 RUN_TIMEOUT_S = 3600
 
-# the shortest bench of each block, and the whole circuit's power-down
-CROSSING_BENCHES = ("pa", "loop", "startup", "cm", "balun", "pd")
+# the shortest bench of each block, and the whole circuit's idle and power-down
+CROSSING_BENCHES = ("pa", "loop", "startup", "cm", "balun", "idle", "pd")
 
 FIGURES = re.compile(r"^(\w+) (\S+): (.+)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
