@@ -31,5 +31,9 @@ coefficients, most of what was extracted comes with any compact finger layout:
 Wider finger pitch lowers the sidewall terms but adds about as much junction capacitance, so it
 was not taken.
 
-Fix: none in the layout. The slow corners need output power margin on the schematic beyond the
-0.6 to 1.2 dB that the extraction takes, from the drive or the load.
+Fix: none in the layout. The margin came from the drive instead. With the predrv resized for
+equal edges and the last drivers' 115 um hvt pull-ups (see the note on the predrv footers), pa
+on the extracted core gives 9.09 dBm at slow_cold and 8.53 dBm at slow_hot (`signoff sim`, the
+netlists as committed with the splitter pair removed). At slow_hot the schematic gave 9.01 dBm
+before that pair was removed (`signoff sim --schematic`), so the extraction still takes about
+0.5 dB there.
