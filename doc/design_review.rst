@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and arithmetic alone. Each
 finding below names the case that failed, what the design does about it and the run that covers
-it. Figures are from the schematic with every block as transistors, taken from
-``signoff run signoff/hunt_switch.toml`` (or ``signoff sim`` of the named bench and corner) on
-the netlists in this repository, unless a line says otherwise. Nothing is drawn or extracted yet.
+it. Figures of the first two tables are from the first cut's schematic, as they stood when each
+finding was closed. The last two tables give the corner repairs, with figures from
+``signoff run signoff/hunt_switch.toml`` in CI on the netlists in this repository, where swcore
+is extracted from its layout and the other blocks are schematics, unless a line names another
+run (``signoff sim`` of one bench at one corner, or a ``make`` target).
 
 Review of the plan
 ------------------
@@ -82,7 +84,8 @@ Review of the plan
        gate part.
      - low
      - pa runs once at sf and fs among the crossing runs outside CI.
-     - Not run yet. It is listed in ``signoff/pending`` and comes when the corners are closed.
+     - ``make crossings`` (``doc/crossings.md``, extracted core): pa at sf and fs, 1.62 V, at
+       -20 C and 85 C gives H2 of -33.7 to -44.2 dBc and 8.88 to 9.79 dBm.
 
 Second review of the plan
 -------------------------
@@ -120,16 +123,17 @@ Second review of the plan
      - With both predrv outputs clamped high, the weak cross-coupled pairs would conduct from
        the clamp to VSS in power-down and feed the gated supply through the last stage.
      - high
-     - Already handled. Every cross-coupled pair has an EN footer, and each output stage is an
-       EN-gated NAND on the permanent VDD, so the outputs rest high without a clamp.
-     - pd: 0.045 uA at tt. At fast_hot pd gives 5.08 uA, but from the last drivers' pull-ups
-       (S4), not from the pairs.
+     - Handled in the first cut by EN footers on every pair and EN-gated output NANDs. Since
+       the corner repairs (D1) the pairs have no footers and the outputs are inverters on VDD:
+       in power-down every rail node is clamped to VSS with the gated supply open, so both
+       nodes of a pair and its supply sit at VSS, and each output rests high through its PMOS
+       from an input held at VSS.
+     - pd: 0.112 uA at fast_hot, 0.092 uA at tt (row pd_current).
 
 Review of the corner repairs
 ----------------------------
 
-These findings were made after the first cut was measured. Their repairs come with the
-closing of the corners and are listed in ``signoff/pending`` until then.
+These findings were made after the first cut was measured.
 
 .. list-table::
    :header-rows: 1
@@ -144,26 +148,91 @@ closing of the corners and are listed in ``signoff/pending`` until then.
      - A duty-correction loop winds up whenever the carrier is absent, because the rails rest
        at opposite levels.
      - high
-     - No loop is built yet. If one is, it is held while the rails stop toggling, preset to
-       mid-range at EN, and has the range that slow_cold needs.
-     - Open. H2 after a wake and after the RF gap, and the loop's own stability bench, come
-       with the loop.
+     - No loop is built, so nothing can wind up. The resized rails meet H2 at every corner and
+       under mismatch without one (D1).
+     - pa: H2 -37.6, -37.1, -34.0 and -33.1 dBc at tt, slow_cold, slow_hot and fast_hot (row h2). 20 seeds at tt: -35.5 dBc worst (row h2_mismatch). 20 seeds at slow_cold
+       (``make seeds``): worst H2 -33.9 dBc (seed 5), and every seed switched (P duty 45.3 to 47.5%). RF-gap run: back within 1 dB after 3.7 ns at worst (fast_hot, row rfgap_recovery).
    * - S2
      - The slow corners lose output power in the load: at cap high each drain sees about
        91 + j123 ohm instead of 80 + j120.
      - high
-     - Open. The load is to be set near 70 ohm at tt, so that the slow corners see about
-       80 ohm.
-     - pa: 8.42 dBm at slow_cold and 8.06 dBm at slow_hot (row pout met, the 8.8 dBm design
-       target not). Balun run: 91.4 + j122.9 ohm at both slow corners and 70.8 + j116.5 ohm
-       at fast_hot, against 80.0 + j120.0 ohm at tt.
+     - The balun is set to 70 + j120 ohm at tt, 78.9 + j123.8 ohm at the slow corners. That
+       alone moved output power by 0.05 dB, since the slow corners were short of drive, not of
+       load (note on the slow-corner power). The drive repair (D1, D2) brought the margin.
+     - pa: 10.98 dBm at tt, 9.09 at slow_cold, 8.53 at slow_hot, 11.59 at fast_hot (rows pout_tt, pout). Schematic at slow_hot (``signoff sim --schematic``,
+       before the splitter pair was removed): 9.01 dBm, above the 8.8 dBm design target.
+       Balun run (``make balun``): 69.95 + j120.0 ohm at tt, 62.7 + j116.2 at fast_hot.
    * - S3
      - The zero-voltage-switching retune and the output power share the balun's knobs.
      - medium
-     - Open. Solved together with S2 at cap high, moving L_h, k12 and L_s with L_CM held.
-     - Open. pa does not print the drain voltage at turn-on yet.
+     - pa prints vd_on_v, the drain voltage where the gate crosses VBG - 0.35 V. The balun scan
+       with L_CM held reached 1.27 V at tt at 65 ohm and no lower without losing PAE, so the
+       retune stopped at 70 ohm. A later gate turn-on from the drive is the way left, listed
+       in ``signoff/pending`` (switching-point).
+     - pa: vd_on_v 1.93 V at tt, 2.49 V at both slow corners, 1.36 V at fast_hot. cm: 4.74, 4.54, 4.54 and 4.95 GHz at tt, slow_cold, slow_hot and fast_hot (row cm_peak).
    * - S4
      - The cures for the last drivers' power-down leakage cost drive at the slow corners.
      - medium
-     - Open. hvt pull-ups of about 115 um with the output NAND resized.
-     - pd at fast_hot: 5.08 uA (row pd_current, missed and listed in pending).
+     - The last drivers' pull-ups are 115 um pfet_01v8_hvt (20 fingers), and the predrv output
+       stage is an inverter of 18/54 um on VDD, two to one into the last driver.
+     - pd: 0.112 uA at fast_hot, 0.092 uA at tt (row pd_current). Gate edges at slow_cold 86 to 93 ps rising and 60 ps
+       falling, 10-90% (scratch probe of the pa bench). wake: 25.8 ns at slow_cold, 11.1 ns at fast_hot (row wake).
+
+Closing the corners
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its figure
+   * - D1
+     - Drive symmetry at the slow corners. At slow_cold the P rail's pulse was 30% wide, H2
+       -18.7 dBc, and 5 of 20 seeds left a rail that did not switch.
+     - high
+     - EN footers removed from every rail stage and pair, output NANDs made inverters on VDD,
+       rails resized at slow_cold with P/N 3.5 and a taper of about 2.1, inbuf 36/8 um with a
+       72 um header. The splitter's own pair is gone, since it made the rails oscillate with
+       the carrier removed (note on the splitter latch).
+     - pa: H2 -37.6, -37.1, -34.0 and -33.1 dBc at tt, slow_cold, slow_hot and fast_hot (row h2), P/N duty 48.8/49.6% at tt and 46.5/50.6% at slow_cold. 20 seeds at slow_cold: worst H2 -33.9 dBc (seed 5), and every seed switched (P duty 45.3 to 47.5%).
+   * - D2
+     - Power-down current at fast_hot was 5.08 uA, from the last drivers' standard-threshold
+       pull-ups at VGS = 0.
+     - high
+     - As S4.
+     - pd: 0.112 uA at fast_hot, 0.092 uA at tt.
+   * - D3
+     - Output power margin at the slow corners: 8.06 dBm at slow_hot before the core was drawn.
+     - high
+     - As S2. The drawn core takes about 0.5 dB at the slow corners, mostly on the gate path
+       (note on the extracted core's output power).
+     - pa: 10.98 dBm at tt, 9.09 at slow_cold, 8.53 at slow_hot, 11.59 at fast_hot; PAE 26.2% at slow_hot, 33.0% at tt (row pae).
+   * - D4
+     - The switch turned on with 1.72 V on its drain at tt.
+     - medium
+     - As S3. Not reached, listed in ``signoff/pending``.
+     - pa: vd_on_v 1.93 V at tt, 2.49 V at both slow corners, 1.36 V at fast_hot.
+   * - D5
+     - The budget read sizes that the cells did not hold and stopped with a KeyError.
+     - medium
+     - Already mended with the first cut: every size is read from ``cells/swcore.spice``, and
+       the drain wiring now comes from the extracted core. Tests in ``tests/test_budget.py``.
+     - ``make budget``: 14.4 dBm and 36.3% PAE at tt, 12.1 dBm and 28.3% at slow_hot (class E/F2
+       column, ideal switch waveform from the tables).
+   * - D6
+     - idle_tone printed the measurement's clip of -200 dBm, not a figure.
+     - low
+     - The idle measurement reports the solver's floor, a tone of vntol (1 uV) amplitude at
+       -110 dBm, and a tone under it as the floor with tone_resolved = 0.
+     - idle: -102.5 dBm at tt, -91.7 dBm at slow_hot, under the -110 dBm floor at slow_cold and fast_hot (row idle_tone).
+   * - D7
+     - No corner covered crossings of the specification's ranges.
+     - low
+     - ``make crossings`` runs pa, loop, startup, cm, balun, idle and pd at nine crossings.
+     - ``doc/crossings.md``: every run completed. One row missed: PAE 24.4% at ss, 1.62 V,
+       85 C with passives low, listed in ``signoff/pending``. H2 at sf and fs: -33.7 to
+       -44.2 dBc.

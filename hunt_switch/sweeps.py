@@ -177,7 +177,7 @@ def sample_figures(folder):
     return None
 
 
-def seeds_report(run, folders, corner):
+def seeds_report(run, folders, corner, skipped=frozenset()):
     lines = [
         f"# Mismatch seeds at {corner}",
         "",
@@ -196,8 +196,10 @@ def seeds_report(run, folders, corner):
             lines.append(f"| {sample} | no figures: the run or its measurement failed |" + " |" * (len(keys) - 1))
         else:
             lines.append(f"| {sample} | " + " | ".join(figures.get(k, "none") for k in keys) + " |")
-    lines += ["", "| Row | Status | Worst | Where |", "|---|---|---|---|"]
-    lines += [f"| {name} | {status} | {value} | {where} |" for name, status, value, where in run.rows]
+    lines += ["", "Rows held at named corners alone and stretch rows are not judged here.", "",
+              "| Row | Status | Worst | Where |", "|---|---|---|---|"]
+    lines += [f"| {name} | {status} | {value} | {where} |" for name, status, value, where in run.rows
+              if name not in skipped]
     return "\n".join(lines) + "\n"
 
 
@@ -209,11 +211,12 @@ def seeds(args):
     pattern = re.compile(rf"{re.escape(run.corner)}_sample_(\d+)$")
     folders = sorted((int(m.group(1)), sample_figures(path)) for path in base.glob("*")
                      if (m := pattern.match(path.name)))
-    Path(args.doc).write_text(seeds_report(run, folders, args.corner))
+    Path(args.doc).write_text(seeds_report(run, folders, args.corner, corner_bound_rows()))
     silent = [sample for sample, figures in folders if figures is None]
     print(f"seeds: {len(folders)} samples, {len(silent)} without figures; written to {args.doc}")
     for name, status, value, where in run.rows:
-        print(f"  row {name}: {status}, {value} at {where}")
+        if name not in corner_bound_rows():
+            print(f"  row {name}: {status}, {value} at {where}")
     return 1 if run.returncode is None or not folders else 0
 
 

@@ -50,3 +50,15 @@ def test_sample_figures_prefers_the_post_script(tmp_path):
     assert sweeps.sample_figures(tmp_path) == {"pout_dbm": "9.1", "h2_dbc": "-31"}
     (tmp_path / "post.log").write_text("measure pa: a rail does not switch\n")
     assert sweeps.sample_figures(tmp_path) is None
+
+
+def test_seeds_report_marks_a_seed_without_figures_and_skips_bound_rows():
+    run = sweeps.Run("pa", "slow_cold", ["signoff", "sim"], returncode=1,
+                     rows=[("pout_tt", "missed", "9.1 dBm", "slow_cold"),
+                           ("h2_mismatch", "met", "-33.9 dBc", "slow_cold sample 5")])
+    folders = [(1, {"pout_dbm": "9.0", "h2_dbc": "-37.6"}), (2, None)]
+    text = sweeps.seeds_report(run, folders, "slow_cold", skipped={"pout_tt"})
+    assert "| 1 | 9.0 | none | -37.6 |" in text
+    assert "| 2 | no figures" in text
+    assert "h2_mismatch | met | -33.9 dBc" in text
+    assert "pout_tt" not in text

@@ -21,36 +21,44 @@ f0. `enbias` gates the supplies and biases the switch gates from a threshold rep
 
 ## Results
 
-Schematic (no layout yet), `signoff run signoff/hunt_switch.toml` with every block as
-transistors. The worst figure over the four corners is given with its corner.
+`signoff run signoff/hunt_switch.toml` in CI, with every block as transistors: swcore is its
+drawn layout's C-only extraction (tagged extracted), and inbuf, predrv, enbias and the lumped
+balun are schematics. signoff's own table words each row "on the schematic", because four of the
+five blocks are schematics; the swcore in those runs is its extraction. The loop and start-up
+benches hold no swcore. The worst figure over the four corners is given with its corner.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Output power at 1.80 V, typical | at least 10 dBm | 10.61 dBm | tt | met |
-| Output power, every corner | at least 8 dBm | 8.06 dBm | slow_hot | met |
-| PAE, worst corner | at least 25% | 29.2% | slow_hot | met |
-| PAE at typical (stretch) | at least 35% | 36.0% | tt | met |
-| H2, every corner | at most -25 dBc | -18.7 dBc | slow_cold | missed |
-| H2, 20 fixed mismatch seeds at typical | at most -25 dBc | -27.7 dBc | tt, seed 8 | met |
-| H2, every corner (stretch) | at most -35 dBc | -18.7 dBc | slow_cold | missed |
-| Wake-up, EN to within 1 dB | at most 200 ns | 26.6 ns | slow_hot | met |
-| Power-down supply current | at most 2 uA | 5.08 uA | fast_hot | missed |
-| Total supply power, typical | at most 60 mW | 31.9 mW | tt | met |
-| Largest tone, RF removed and EN high | at most -30 dBm | -111.4 dBm | slow_hot | met |
-| Supply current, RF removed and EN high (reported) | | 6.2 to 13.3 mA | slow_cold, fast_hot | |
-| Common-mode impedance peak | 4.39 to 5.37 GHz | 4.72 to 5.22 GHz | slow_hot, fast_hot | met |
-| inbuf loop phase margin | at least 45 deg | 87.9 deg | slow_cold | met |
-| inbuf self-bias start-up | at most 200 ns | 16.0 ns | slow_cold | met |
-| Largest MIM voltage, carrier applied | at most 5 V | 3.29 V | fast_hot | met |
-| Largest MIM voltage, EN to settled | at most 5 V | 3.31 V | fast_hot | met |
-| Largest MIM voltage, carrier back after a 100 ns gap | at most 5 V | 3.34 V | fast_hot | met |
-| Carrier back after a 100 ns gap, to within 1 dB | at most 200 ns | 38.5 ns | slow_cold | met |
-| Model against extracted transistors | at most 0.5 dB | | | not built |
+| Row | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Output power at 1.80 V, typical | at least 10 dBm | 10.98 dBm | tt | extracted | met |
+| Output power, every corner | at least 8 dBm | 8.53 dBm | slow_hot | extracted | met |
+| PAE, worst corner | at least 25% | 26.2% | slow_hot | extracted | met |
+| PAE at typical (stretch) | at least 35% | 33.0% | tt | extracted | missed |
+| H2, every corner | at most -25 dBc | -33.1 dBc | fast_hot | extracted | met |
+| H2, 20 fixed mismatch seeds at typical | at most -25 dBc | -35.5 dBc | tt, seed 5 | extracted | met |
+| H2, every corner (stretch) | at most -35 dBc | -33.1 dBc | fast_hot | extracted | missed |
+| Wake-up, EN to within 1 dB | at most 200 ns | 25.8 ns | slow_cold | extracted | met |
+| Power-down supply current | at most 2 uA | 0.112 uA | fast_hot | extracted | met |
+| Total supply power, typical | at most 60 mW | 37.8 mW | tt | extracted | met |
+| Largest tone, RF removed and EN high | at most -30 dBm | -91.7 dBm | slow_hot | extracted | met |
+| Supply current, RF removed and EN high (reported) | | 6.1 to 14.4 mA | slow_cold, fast_hot | extracted | |
+| Common-mode impedance peak | 4.39 to 5.37 GHz | 4.54 to 4.95 GHz | slow_hot, fast_hot | extracted | met |
+| inbuf loop phase margin | at least 45 deg | 84.9 deg | slow_cold | schematic | met |
+| inbuf self-bias start-up | at most 200 ns | 15.2 ns | slow_hot | schematic | met |
+| Largest MIM voltage, carrier applied | at most 5 V | 3.46 V | fast_hot | extracted | met |
+| Largest MIM voltage, EN to settled | at most 5 V | 3.48 V | fast_hot | extracted | met |
+| Largest MIM voltage, carrier back after a 100 ns gap | at most 5 V | 3.47 V | fast_hot | extracted | met |
+| Carrier back after a 100 ns gap, to within 1 dB | at most 200 ns | 3.7 ns | fast_hot | extracted | met |
+| Model against extracted transistors | at most 0.5 dB | | | | not built |
 
-The last two rows and the MIM rows are the project's own, in `signoff/hunt_switch.toml`. The
-balun alone (`make balun`, schematic) presents 80.0 + j120.0 ohm to each drain at tt with 0.67 dB
-of insertion loss at f0, and 91.4 + j122.9 ohm at the slow corners. Rows that are not met, and
-parts not built yet, are listed in `signoff/pending` with their reason.
+The MIM and RF-gap rows are the project's own, in `signoff/hunt_switch.toml`. The drawn core
+(`signoff run signoff/swcore.toml`) ends SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS
+match, 5475 um2 of area with 610 fF of extracted wiring, and its common-mode peak with the lumped balun as load at 4.54 GHz (slow_hot) to 4.95 GHz (fast_hot)
+(row core_cm_peak, 4.39 to 5.37 GHz). The balun alone (`make balun`, schematic) presents
+69.95 + j120.0 ohm to each drain at tt with 0.68 dB of insertion loss at f0, and
+78.9 + j123.8 ohm at the slow corners. Rows that are not met, and parts not built yet, are
+listed in `signoff/pending` with their reason.
+
+![swcore layout](doc/swcore.png)
 
 ## Set-up and use
 
@@ -65,8 +73,17 @@ Other targets take `CORNER=tt|slow_cold|slow_hot|fast_hot`: `make wake`, `make r
 off for 100 ns with EN high, then back), `make idle`, `make pd`, `make cm`, `make loop`,
 `make startup` and `make balun` run one bench at one corner, `make tables` writes the
 device and delay tables to `build/tables`, and `make budget` prints the efficiency and power budget
-at tt and slow_hot. An unknown corner stops with an error. `make layout`, `make pex`, `make model`
-and `make datasheet` stop with a message until those parts are built.
+at tt and slow_hot from the tables and the extracted core. An unknown corner stops with an error.
+`make layout` draws swcore into `build/gds/swcore.gds` (`layout/swcore.py`, gdstk, sizes read
+from `cells/swcore.spice`), `make plot` renders it to `doc/swcore.png`, and `make pex` runs
+`signoff run signoff/swcore.toml` (Magic DRC and extraction, netgen LVS, the core's cm bench)
+and then pa, wake and cm on the extracted core at CORNER. `make model` and `make datasheet` stop
+with a message until those parts are built.
+
+Two runs are kept outside CI and record their results in `doc/`: `make crossings` runs the
+shortest bench of each block at the crossing corners of `benches/crossings.toml`
+(`doc/crossings.md`), and `make seeds` runs pa with its 20 mismatch seeds at slow_cold
+(`doc/mismatch-slow-cold.md`). Both take `JOBS=N` for the number of runs at once.
 
 The project needs ngspice, the sky130A kit under `$PDK_ROOT` and `signoff`, the project's
 sign-off command, which judges the benches against the locked limits in
@@ -79,7 +96,8 @@ means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | cells | one SPICE subcircuit a block, and the top `hunt_switch.spice` |
 | benches | ngspice decks, one a bench |
-| hunt_switch | tables, budget, class-E/F2 waveform solve and bench measurements |
+| hunt_switch | tables, budget, class-E/F2 waveform solve, bench measurements and the sweeps kept outside CI |
 | signoff | the configuration, the locked limits and the pending list |
+| layout | the gdstk script that draws swcore, and its plot |
 | tests | tests of the Python code, and planted faults |
-| doc | design review table and notes on design failures |
+| doc | design review table, notes on design failures, crossing and mismatch records, layout picture |
