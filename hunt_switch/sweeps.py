@@ -211,11 +211,12 @@ def seeds(args):
     pattern = re.compile(rf"{re.escape(run.corner)}_sample_(\d+)$")
     folders = sorted((int(m.group(1)), sample_figures(path)) for path in base.glob("*")
                      if (m := pattern.match(path.name)))
-    Path(args.doc).write_text(seeds_report(run, folders, args.corner, corner_bound_rows()))
+    skipped = corner_bound_rows()
+    Path(args.doc).write_text(seeds_report(run, folders, args.corner, skipped))
     silent = [sample for sample, figures in folders if figures is None]
     print(f"seeds: {len(folders)} samples, {len(silent)} without figures; written to {args.doc}")
     for name, status, value, where in run.rows:
-        if name not in corner_bound_rows():
+        if name not in skipped:
             print(f"  row {name}: {status}, {value} at {where}")
     return 1 if run.returncode is None or not folders else 0
 
