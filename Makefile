@@ -28,8 +28,11 @@ $(TABLES): $(STAMP) hunt_switch/tables.py hunt_switch/cells.py cells/swcore.spic
 
 tables: $(TABLES)
 
-budget: $(TABLES) $(EXTRACTED)
-	$(PYTHON) -m hunt_switch.budget --tables build/tables
+# tt and slow_hot unless CORNER is given
+BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt slow_hot)
+
+budget: $(TABLES) $(EXTRACTED) corner
+	$(PYTHON) -m hunt_switch.budget --tables build/tables --corner $(BUDGET_CORNERS)
 
 bench: $(STAMP) corner
 	signoff sim $(CONFIG) pa --corner $(CORNER) --samples 0 | grep -E '^pa ' \
@@ -75,5 +78,11 @@ check: $(STAMP) $(EXTRACTED)
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-model datasheet:
+# MODEL
+# The model bench simulates its own switch, driver, balun and pa runs at CORNER.
+model: $(STAMP) corner
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)/model.txt
+
+datasheet:
 	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2; exit 2

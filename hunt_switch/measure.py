@@ -124,12 +124,14 @@ def turn_on_drain(t, gate, drain, t0, t1, f0=F0):
 def window_figures(t, w, t0, t1):
     v1 = harmonic(t, w["rfout"], t0, t1, 1)
     v2 = harmonic(t, w["rfout"], t0, t1, 2)
+    source = harmonic(t, w["emf"], t0, t1, 1)
     pout = abs(v1) ** 2 / (2 * R_LOAD)
     h2 = 20.0 * np.log10(max(abs(v2), 1e-15) / max(abs(v1), 1e-15))
     pin = average(t, w["rfin"] * (w["emf"] - w["rfin"]) / R_LOAD, t0, t1)
     pdc = average(t, -w["vdd"] * w["idd"], t0, t1)
     idd = average(t, -w["idd"], t0, t1)
-    return {"pout": pout, "h2": h2, "pin": pin, "pdc": pdc, "idd": idd}
+    phase = float(np.degrees(np.angle(v1 / source)))
+    return {"pout": pout, "h2": h2, "pin": pin, "pdc": pdc, "idd": idd, "phase": phase}
 
 
 def mim_peak(w, mask):
@@ -169,6 +171,7 @@ def pa(t, w, f0=F0):
         "pdc_mw": 1e3 * b["pdc"],
         "idd_ma": 1e3 * b["idd"],
         "pin_dbm": dbm(b["pin"]),
+        "phase_deg": b["phase"],  # output fundamental against the source's
         "vd_peak_v": float(max(np.max(w["dp"][mask]), np.max(w["dn"][mask]))),
         "vd_on_v": vd_on,
         "mim_peak_v": mim_peak(w, mask),

@@ -46,16 +46,16 @@ def shunt_side(cells=None):
 
 def block_runs(folder, header, netlist, vdd):
     folder = Path(folder)
-    supplies = sorted(set(SUPPLIES) | {round(vdd, 4)})
+    supplies = sorted(set(SUPPLIES) | {round(vdd, 4)})  # folders named by the exact supply
     done = {"balun": runs.run(BENCHES / "model_balun.sp", folder / "balun", header, netlist,
                               [f"balun_{port}.dat" for port in (1, 2, 3)],
                               {"harmonics": SAMPLES // 2, "f0": F0}),
             "switch": runs.run(BENCHES / "model_switch.sp", folder / "switch", header, netlist,
                                ["switch_iv.dat"], {"shunt_side": shunt_side(), "f0": F0})}
     for supply in supplies:
-        done[f"driver_{supply:.2f}"] = runs.run(BENCHES / "model_driver.sp",
-                                                folder / f"driver_{supply:.2f}", header,
-                                                netlist, ["driver.dat"], {"vdd": supply})
+        name = f"driver_{supply:g}"
+        done[name] = runs.run(BENCHES / "model_driver.sp", folder / name, header, netlist,
+                              ["driver.dat"], {"vdd": supply})
     done["pa"] = runs.run(BENCHES / "pa.sp", folder / "pa", header, netlist, ["pa.dat"])
     return done
 
@@ -140,15 +140,13 @@ def transistor_run(folder, f0=F0):
     figures = measure.pa(t, wave)
     end = np.floor(t[-1] * f0 + 1e-6) / f0
     start = end - measure.WINDOW_CYCLES / f0
-    output = measure.harmonic(t, wave["rfout"], start, end, 1, f0)
-    source = measure.harmonic(t, wave["emf"], start, end, 1, f0)
     grid = start + np.arange(SAMPLES) / (SAMPLES * f0)
     folded = {name: driver.fold(t, wave[name], start, measure.WINDOW_CYCLES, f0, SAMPLES)
               for name in ("dp", "vbp")}
     return {
         "pout_dbm": figures["pout_dbm"],
         "pae_pct": figures["pae_pct"],
-        "phase_deg": math.degrees(np.angle(output / source)),
+        "phase_deg": figures["phase_deg"],
         "time_ps": list(1e12 * (grid - start)),
         "drain_v": list(folded["dp"]),
         "gate_v": list(folded["vbp"]),
@@ -204,7 +202,7 @@ def evaluate(folder, done, corner):
     steady = model.steady(driver.interpolate(drives, vdd))
 
     error = here["pout_dbm"] - pa["pout_dbm"]
-    driver_run = f"driver_{vdd:.2f}"
+    driver_run = f"driver_{vdd:g}"
     parameters = [
         (f"R_on at the gate's top ({driver.interpolate(drives, vdd).gate.max():.2f} V)",
          here["r_on_ohm"], "ohm", f"switch, {driver_run}"),

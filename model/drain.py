@@ -32,6 +32,8 @@ def phasors(samples):
     samples = np.asarray(samples, dtype=float)
     spectrum = 2.0 * np.fft.rfft(samples, axis=-1) / samples.shape[-1]
     spectrum[..., 0] /= 2.0
+    if samples.shape[-1] % 2 == 0:
+        spectrum[..., -1] /= 2.0  # the Nyquist term, like DC, has no twin
     return spectrum
 
 

@@ -102,6 +102,9 @@ def interpolate(drives, vdd):
     if not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
         raise DriverError(f"{vdd:.3f} V lies outside the driver runs "
                           f"({supplies[0]:.2f} to {supplies[-1]:.2f} V)")
+    exact = [d for d in drives if abs(d.vdd - vdd) < 1e-9]
+    if exact:
+        return exact[0]
     upper = min(max(int(np.searchsorted(supplies, vdd)), 1), len(drives) - 1)
     low, high = drives[upper - 1], drives[upper]
     share = (vdd - low.vdd) / (high.vdd - low.vdd)
@@ -114,5 +117,5 @@ def interpolate(drives, vdd):
     turn = (gate_phase(high) - start + np.pi) % (2 * np.pi) - np.pi
     shape = mix(delayed(low.gate, start), delayed(high.gate, start + turn))
     gate = delayed(shape, -(start + share * turn))
-    return Drive(vdd, mix(low.energy, high.energy), mix(low.pin, high.pin), gate,
-                 mix(low.emf_phase, high.emf_phase))
+    emf = np.angle(mix(np.exp(1j * low.emf_phase), np.exp(1j * high.emf_phase)))
+    return Drive(vdd, mix(low.energy, high.energy), mix(low.pin, high.pin), gate, float(emf))

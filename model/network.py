@@ -43,7 +43,8 @@ def balun_network(frequency, z):
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                            s=skrf.network.z2s(z, z0=R_LOAD), z0=R_LOAD, name="balun")
     drains = network.z[:, :2, :2]
-    if np.max(np.abs(drains[:, 0, 0] - drains[:, 1, 1]) / np.abs(drains[:, 0, 0])) > SYMMETRY:
+    difference = np.abs(drains[:, 0, 0] - drains[:, 1, 1])
+    if np.any(difference > SYMMETRY * np.abs(drains[:, 0, 0])) or not np.all(np.isfinite(z)):
         raise NetworkError("the balun's drain ports are not symmetric")
     return network
 

@@ -30,7 +30,10 @@ class Switch:
         return np.interp(gate, self.gate, self.conductance, left=0.0, right=np.nan)
 
     def r_on(self, gate):
-        return 1.0 / float(self.g(gate))
+        g = float(self.g(gate))
+        if not g > 0:
+            raise SwitchError(f"no channel resistance at a gate of {gate:.3f} V")
+        return 1.0 / g
 
     def channel(self, gate, drain):
         """Channel current and its slope against drain voltage, bilinear in the table. Below

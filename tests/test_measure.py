@@ -67,6 +67,14 @@ def test_pa_known_answer():
     assert fig["skew_ps"] == pytest.approx(-5.0, abs=0.2)
 
 
+@pytest.mark.parametrize("lag", [0.6, -0.6])
+def test_pa_phase_follows_the_output_against_the_source(lag):
+    t = timebase(points=2000)
+    w = pa_waves(t)
+    w["rfout"] = np.cos(W0 * t - lag)
+    assert measure.pa(t, w)["phase_deg"] == pytest.approx(-np.degrees(lag), abs=0.1)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_pa_picks_the_higher_drain_in_either_order(swap):
     t = timebase()
