@@ -23,6 +23,7 @@ set num_threads=1
 option rshunt=1e12
 ac lin 801 3e9 7e9
 let zcm = mag(v(dp))
+wrdata cm.dat zcm
 let slope = deriv(zcm)
 let fpeak = 0
 meas ac fpeak when slope=0 fall=1
