@@ -1,0 +1,884 @@
+"""Datasheet of the IP from the sign-off reports, the model bench, the budget and the layout."""
+
+import argparse
+import csv
+import io
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+from hunt_switch import budget  # noqa: E402
+from hunt_switch.cells import CELLS  # noqa: E402
+from hunt_switch.tables import TableError  # noqa: E402
+
+ROOT = CELLS.parent
+CONFIGS = ("hunt_switch", "swcore")
+TOP = "hunt_switch"
+F0 = 2.44e9
+SECOND_HARMONIC = 2 * F0
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+PLOT_SIZE = (6.0, 4.0)  # inches at PLOT_DPI, about 600 x 400 pixels
+PLOT_DPI = 100
+WAKE_BENCHES = ("wake", "rfgap", "startup", "pd")
+MODEL_FIGURES = ("pout_error_db", "pout_error_signed_db", "pout_model_dbm", "pout_pa_dbm",
+                 "phase_error_deg", "drain_efficiency_pct", "pae_model_pct", "eta_eq7_pct",
+                 "ampm_deg_per_v", "amam_db_per_v", "ron_ohm", "cout_ff", "cs_ff", "alpha",
+                 "edrv_pj")
+SWEEP_KEYS = ("vdd_v", "gate_swing_v", "pout_dbm", "h2_dbc", "drain_efficiency_pct", "pae_pct",
+              "phase_deg", "eta_eq7_pct", "f_c", "f_i", "alpha", "r_on_ohm", "c_out_ff", "c_s_ff",
+              "vd_peak_v", "pdc_mw", "edrv_pj")
+TRANSISTOR_KEYS = ("pout_dbm", "pae_pct", "phase_deg")
+TRACE_KEYS = {"waveform": ("time_ps", "drain_v", "switch_ma", "gate_v"),
+              "transistors": ("time_ps", "drain_v", "gate_v")}
+NOT_MEASURED = "not measured"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def signoff_command(config):
+    return f"signoff run signoff/{config}.toml"
+
+
+def model_command(corner):
+    return f"make model CORNER={corner}"
+
+
+def missing(path, command):
+    return DatasheetError(f"{path}: missing; `{command}` makes it")
+
+
+def garbled(path, what, command):
+    return DatasheetError(f"{path}: {what}; `{command}` makes it again")
+
+
+def number(value):
+    if value is None or not math.isfinite(value):
+        return NOT_MEASURED
+    return f"{value:#.4g}".rstrip(".")
+
+
+# CONFIGURATIONS
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str = ""
+    about: str = ""
+    min: float | None = None
+    max: float | None = None
+    stretch: bool = False
+    corners: tuple = ()
+    statistic: str = "worst"
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    @property
+    def has_limit(self):
+        return self.min is not None or self.max is not None
+
+    def margin(self, value):
+        """Distance inside the limit, negative outside (as signoff judges a row)."""
+        bounds = [sign * (value - bar) for sign, bar in ((1, self.min), (-1, self.max))
+                  if bar is not None]
+        return min(bounds, default=0.0)
+
+    def limit(self):
+        unit = f" {self.unit}".rstrip()
+        if self.min is not None and self.max is not None:
+            return f"{self.min:g} to {self.max:g}{unit}"
+        if self.min is not None:
+            return f"at least {self.min:g}{unit}"
+        if self.max is not None:
+            return f"at most {self.max:g}{unit}"
+        return "none"
+
+
+@dataclass
+class Config:
+    name: str
+    rows: list
+    corners: list  # dicts from [[corner]]
+    benches: dict  # name -> [[bench]] entry
+    drawn: list  # cells simulated from their extracted layout
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: configuration not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def merged_toml(path, root):
+    data = read_toml(path)
+    includes = data.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in merged_toml(root / include, root).items():
+            if isinstance(value, list):
+                data[key] = value + data.get(key, [])
+            elif isinstance(value, dict):
+                data[key] = {**value, **data.get(key, {})}
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def read_config(name, root=ROOT):
+    data = merged_toml(root / "signoff" / f"{name}.toml", root)
+    fields = set(Row.__dataclass_fields__)
+    rows = []
+    for entry in data.get("spec", []):
+        row = Row(**{key: value for key, value in entry.items() if key in fields})
+        row.corners = tuple(row.corners)
+        if row.statistic != "worst":
+            raise DatasheetError(f"row {row.name} takes the {row.statistic} of its samples, "
+                                 "and the datasheet only picks worst figures")
+        rows.append(row)
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
+    if library.get("layout"):
+        drawn = cells
+    else:
+        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return Config(name, rows, data.get("corner", []),
+                  {bench["name"]: bench for bench in data.get("bench", [])}, drawn)
+
+
+# NETLIST SOURCES
+
+def spice_lines(path, title=False):
+    """Logical lines of a SPICE file outside .control, continuations joined, comments dropped."""
+    lines, control = [], False
+    for raw in Path(path).read_text().splitlines()[int(title):]:
+        text = re.sub(r"(^|\s)[$;].*", "", raw).strip()
+        if not text or text.startswith("*"):
+            continue
+        lowered = text.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    return lines
+
+
+def instance_master(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1].lower() if len(words) > 1 else None
+
+
+def read_spice(path, title=False):
+    """Instances at the top of a file, its subcircuits with theirs, and its includes."""
+    top, subcircuits, includes, inside = set(), {}, [], None
+    for line in spice_lines(path, title):
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = lowered.split()[1]
+            subcircuits[inside] = set()
+        elif lowered.startswith(".ends"):
+            inside = None
+        elif lowered.startswith(".include"):
+            includes.append(Path(path).parent / line.split(None, 1)[1].strip("'\" "))
+        elif lowered.startswith("x"):
+            master = instance_master(lowered)
+            if master:
+                (subcircuits[inside] if inside else top).add(master)
+    return top, subcircuits, includes
+
+
+def bench_source(config, bench, root=ROOT):
+    """Which netlists a bench simulates: model, schematic or the extracted drawn blocks."""
+    entry = config.benches.get(bench)
+    if entry is None:
+        raise DatasheetError(f"signoff/{config.name}.toml: no [[bench]] named {bench}")
+    if "deck" not in entry:
+        if bench == "model":
+            return "model"
+        raise DatasheetError(f"bench {bench} is a command, and its netlists cannot be read "
+                             "from a deck")
+
+    # every subcircuit of the project's cells, then the deck's own includes
+    blocks = {}
+    for path in sorted((root / "cells").glob("*.spice")):
+        blocks.update(read_spice(path)[1])
+    top, definitions, pending = read_spice(root / entry["deck"], title=True)
+    definitions = {**blocks, **definitions}
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path.resolve() in seen or not path.is_file():
+            continue
+        seen.add(path.resolve())
+        _, found, more = read_spice(path)
+        definitions.update(found)
+        pending += more
+
+    reached, queue = set(), list(top)
+    while queue:
+        name = queue.pop()
+        if name in definitions and name not in reached:
+            reached.add(name)
+            queue += definitions[name]
+
+    # a wrapper such as hunt_switch holds only other blocks
+    wrappers = {name for name in reached if blocks.get(name) and blocks[name] <= set(blocks)}
+    held = {name for name in reached if name in blocks} - wrappers
+    return source_of(held, config.drawn)
+
+
+def source_of(held, drawn):
+    held = {cell.lower() for cell in held}
+    drawn = sorted(held & {cell.lower() for cell in drawn})
+    if not drawn:
+        return "schematic"
+    if held - set(drawn):
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return "extracted"
+
+
+def command_source(config, bench):
+    """Netlists of the transistor runs inside a command bench, from the cells it is given."""
+    held = config.benches.get(bench, {}).get("cell", [])
+    return source_of([held] if isinstance(held, str) else held, config.drawn)
+
+
+# SIGN-OFF REPORTS
+
+@dataclass
+class Result:
+    row: Row
+    values: list = field(default_factory=list)  # (value, where)
+    source: str = ""
+    fault: str = ""
+
+    @property
+    def worst(self):
+        return min(self.values, key=lambda pair: self.row.margin(pair[0])) if self.values else None
+
+    @property
+    def status(self):
+        if not self.values:
+            word = NOT_MEASURED
+        elif not self.row.has_limit:
+            word = "measured, no limit"
+        else:
+            word = "met" if self.row.margin(self.worst[0]) >= 0 else "missed"
+        return word + " (stretch)" * self.row.stretch
+
+
+@dataclass
+class Report:
+    config: Config
+    verdict: str
+    checks: dict
+    figures: dict
+    results: list
+    folder: Path
+
+
+def read_json(path, command):
+    if not Path(path).is_file():
+        raise missing(path, command)
+    try:
+        return json.loads(Path(path).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise garbled(path, f"not JSON ({error})", command) from None
+
+
+def read_values(path, rows, command):
+    """values.csv as {row: [(value, where)]}, every line checked against its row."""
+    if not Path(path).is_file():
+        raise missing(path, command)
+    by_name = {row.name: row for row in rows}
+    values = {}
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise garbled(path, f"the header is not {','.join(VALUES_HEADER)}", command)
+    for line_number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise garbled(path, f"line {line_number} has {len(line)} fields", command)
+        name, where, text, unit, _ = line
+        row = by_name.get(name)
+        if row is None:
+            raise garbled(path, f"line {line_number} names row {name}, which the configuration "
+                          "does not hold", command)
+        if unit != row.unit:
+            raise garbled(path, f"line {line_number} gives row {name} in {unit!r}, and the row is "
+                          f"in {row.unit!r}", command)
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or not where:
+            raise garbled(path, f"line {line_number} lacks a number or a corner", command)
+        values.setdefault(name, []).append((value, where))
+    return values
+
+
+def read_report(folder, config, root=ROOT):
+    folder = Path(folder)
+    command = signoff_command(config.name)
+    data = read_json(folder / "report.json", command)
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), dict) \
+            or "verdict" not in data:
+        raise garbled(folder / "report.json", "no verdict or checks", command)
+    if data.get("name") != config.name:
+        raise garbled(folder / "report.json", f"the report is of {data.get('name')}, "
+                      f"not {config.name}", command)
+    figures = {name: entry.get("value") if isinstance(entry, dict) else entry
+               for name, entry in data.get("figures", {}).items()}
+    values = read_values(folder / "spec" / "values.csv", config.rows, command)
+
+    spec = data["checks"].get("spec", {})
+    items = {item.get("name"): item for item in spec.get("items", []) if isinstance(item, dict)}
+    results = []
+    for row in config.rows:
+        result = Result(row, values.get(row.name, []), bench_source(config, row.bench, root))
+
+        # signoff records the worst figure of every measured row, so the two files must agree
+        recorded = [figures[key] for key in (f"spec.{row.name}", f"spec.{row.name}.schematic")
+                    if key in figures]
+        if result.values and (not recorded or not is_number(recorded[0]) or not math.isclose(
+                recorded[0], result.worst[0], rel_tol=1e-6, abs_tol=1e-12)):
+            raise garbled(folder, f"row {row.name} has worst figure {result.worst[0]:g} in "
+                          f"spec/values.csv and {recorded[0] if recorded else 'none'} in "
+                          "report.json, so they come from different runs", command)
+        if recorded and not result.values:
+            raise garbled(folder, f"row {row.name} has a figure in report.json and none in "
+                          "spec/values.csv, so they come from different runs", command)
+        if not result.values:
+            item = items.get(row.name, {})
+            result.fault = item.get("text", "")
+            if item.get("pending"):
+                result.fault += f" (listed as pending: {item['pending']})"
+        results.append(result)
+    return Report(config, str(data["verdict"]), data["checks"], figures, results, folder)
+
+
+# MODEL BENCH
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def scalar(value):
+    return float(value) if is_number(value) else math.nan
+
+
+def numbers(sequence):
+    return np.array([value if is_number(value) else math.nan for value in sequence], dtype=float)
+
+
+def read_model(folder, corner):
+    """model.json of one corner, its structure checked."""
+    name = corner["name"]
+    path = Path(folder) / name / "spec" / "model" / name / "model.json"
+    command = model_command(name)
+    data = read_json(path, command)
+
+    def need(condition, what):
+        if not condition:
+            raise garbled(path, what, command)
+
+    need(isinstance(data, dict), "not an object")
+    for key in ("corner", "figures", "parameters", "supply_sweep", "drive_sweep", "waveform",
+                "transistors", "runs"):
+        need(key in data, f"no {key}")
+    need(isinstance(data["corner"], dict) and data["corner"].get("name") == name,
+         f"the record is not of corner {name}")
+    need(is_number(data["corner"].get("vdd")), "the corner has no supply")
+    need(isinstance(data["figures"], dict)
+         and all(key in data["figures"] for key in MODEL_FIGURES), "figures are missing")
+    need(isinstance(data["parameters"], list) and all(
+        isinstance(p, dict) and {"name", "value", "unit", "run"} <= set(p)
+        for p in data["parameters"]), "a parameter lacks name, value, unit or run")
+    for sweep in ("supply_sweep", "drive_sweep"):
+        need(isinstance(data[sweep], list) and data[sweep]
+             and all(isinstance(p, dict) and set(SWEEP_KEYS) <= set(p) for p in data[sweep]),
+             f"{sweep} is empty or lacks a column")
+    need(all("drive_factor" in p for p in data["drive_sweep"]), "drive_sweep lacks drive_factor")
+    need(isinstance(data["transistors"], dict)
+         and all(key in data["transistors"] for key in TRANSISTOR_KEYS),
+         "transistors lacks a figure")
+    for group, keys in TRACE_KEYS.items():
+        traces = data[group] if isinstance(data[group], dict) else {}
+        need(all(isinstance(traces.get(key), list) for key in keys), f"{group} lacks a trace")
+        need(len({len(traces[key]) for key in keys}) == 1 and len(traces[keys[0]]) > 1,
+             f"{group} traces are empty or of unequal length")
+    need(isinstance(data["runs"], dict), "runs is not a table")
+    return data
+
+
+# BUDGET
+
+def read_budget(tables, extracted, limits, corners=budget.DEFAULT_CORNERS):
+    needed = ((tables, "make tables"), (Path(extracted) / "swcore.spice", "make budget"))
+    for path, command in needed:
+        if not Path(path).exists():
+            raise missing(path, command)
+    try:
+        return budget.run(tables, corners, limits, extracted=extracted)
+    except (TableError, budget.BudgetError) as error:
+        raise DatasheetError(f"budget: {error}; `make budget` makes its inputs") from None
+
+
+# COMMON-MODE IMPEDANCE
+
+def read_cm(folder, corner):
+    path = Path(folder) / "spec" / "cm" / corner / "cm.dat"
+    command = signoff_command(TOP)
+    if not path.is_file():
+        raise missing(path, command)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise garbled(path, f"not two columns of numbers ({error})", command) from None
+    if data.shape[1] != 2 or len(data) < 3 or not np.all(np.isfinite(data)) \
+            or np.any(np.diff(data[:, 0]) <= 0):
+        raise garbled(path, "not rising frequency against impedance", command)
+    return data[:, 0], data[:, 1]
+
+
+# PLOTS
+
+def figure():
+    return plt.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
+
+
+def save(fig, path):
+    fig.tight_layout()
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=PLOT_DPI)
+    plt.close(fig)
+
+    # a palette of 64 colours keeps each plot well under 60 KB
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+def plot_power(models, path):
+    fig, (power, pae) = plt.subplots(1, 2, figsize=PLOT_SIZE, dpi=PLOT_DPI)
+    for index, (name, data) in enumerate(models.items()):
+        color = f"C{index}"
+        sweep = data["supply_sweep"]
+        vdd = numbers(p["vdd_v"] for p in sweep)
+        power.plot(vdd, numbers(p["pout_dbm"] for p in sweep), color=color, label=name)
+        pae.plot(vdd, numbers(p["pae_pct"] for p in sweep), color=color, label=name)
+        here = data["corner"]["vdd"]
+        power.plot(here, scalar(data["transistors"]["pout_dbm"]), "o", color=color)
+        pae.plot(here, scalar(data["transistors"]["pae_pct"]), "o", color=color)
+    power.set(xlabel="VDD (V)", ylabel="output power (dBm)")
+    pae.set(xlabel="VDD (V)", ylabel="PAE (%)")
+    for axes in (power, pae):
+        axes.grid(alpha=0.3)
+    power.legend(fontsize=7, title="lines model, dots pa", title_fontsize=7)
+    save(fig, path)
+
+
+def plot_ampm(models, path):
+    fig, axes = figure()
+    for index, (name, data) in enumerate(models.items()):
+        sweep = data["supply_sweep"]
+        axes.plot(numbers(p["vdd_v"] for p in sweep), numbers(p["phase_deg"] for p in sweep),
+                  color=f"C{index}", label=name)
+        axes.plot(data["corner"]["vdd"], scalar(data["transistors"]["phase_deg"]), "o",
+                  color=f"C{index}")
+    axes.set(xlabel="VDD (V)", ylabel="output phase against the source (deg)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, title="lines model, dots pa", title_fontsize=8)
+    save(fig, path)
+
+
+def plot_waveforms(data, path):
+    fig, (drain, gate) = plt.subplots(2, 1, figsize=PLOT_SIZE, dpi=PLOT_DPI, sharex=True)
+    model, pa = data["waveform"], data["transistors"]
+    for axes, key, label in ((drain, "drain_v", "drain DP (V)"), (gate, "gate_v", "gate VBP (V)")):
+        axes.plot(numbers(pa["time_ps"]), numbers(pa[key]), label="transistors (pa)")
+        axes.plot(numbers(model["time_ps"]), numbers(model[key]), "--", label="model")
+        axes.set_ylabel(label)
+        axes.grid(alpha=0.3)
+    drain.legend(fontsize=8)
+    gate.set_xlabel("time in the cycle (ps)")
+    save(fig, path)
+
+
+def plot_cm(curves, path):
+    fig, axes = figure()
+    for name, (frequency, impedance) in curves.items():
+        axes.plot(frequency / 1e9, impedance, label=name)
+    axes.axvline(SECOND_HARMONIC / 1e9, color="k", linestyle=":", label="2f0 = 4.88 GHz")
+    axes.set(xlabel="frequency (GHz)", ylabel="|V(DP)| with 1 A into each drain (ohm)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(fig, path)
+
+
+# DOCUMENT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", r"\|") for cell in row) + " |"
+              for row in rows]
+    return lines
+
+
+def relative(path, start):
+    return Path(os.path.relpath(Path(path).resolve(), Path(start).resolve())).as_posix()
+
+
+def where_text(result):
+    if not result.values:
+        return ""
+    if not result.row.has_limit:
+        least, greatest = min(result.values), max(result.values)
+        if least[1] == greatest[1]:
+            return least[1]
+        return f"least at {least[1]}, greatest at {greatest[1]}"
+    return result.worst[1]
+
+
+def figure_text(result):
+    if not result.values:
+        return NOT_MEASURED
+    unit = f" {result.row.unit}".rstrip()
+    if not result.row.has_limit:
+        low, high = min(v for v, _ in result.values), max(v for v, _ in result.values)
+        return f"{number(low)} to {number(high)}{unit}" if low != high else f"{number(low)}{unit}"
+    return f"{number(result.worst[0])}{unit}"
+
+
+def run_text(report, result):
+    command = signoff_command(report.config.name)
+    if not result.values:
+        return command
+    if not result.row.has_limit:
+        return f"{command}, {result.row.bench} at every corner"
+    return f"{command}, {result.row.bench} at {result.worst[1]}"
+
+
+def results_section(reports):
+    lines = ["## Results", ""]
+    for report in reports:
+        name = report.config.name
+        lines += [f"`{signoff_command(name)}` ended SIGNOFF {report.verdict}. Every row is "
+                  "given with its worst figure over the corners it names and the corner where "
+                  "that figure occurs. Stretch rows gate nothing.", ""]
+        rows = []
+        for result in report.results:
+            rows.append([result.row.name, result.row.about or result.row.name, result.row.limit(),
+                         figure_text(result), where_text(result), result.status, result.source,
+                         run_text(report, result)])
+        lines += table(["Row", "Parameter", "Limit", "Worst", "Where", "Status", "Source", "Run"],
+                       rows)
+        unmeasured = [result for result in report.results if not result.values]
+        if unmeasured:
+            lines += [""] + [f"- {result.row.name} was not measured: "
+                             f"{result.fault or 'the report gives no reason'}."
+                             for result in unmeasured]
+        checks = [[check, entry.get("status", "")] for check, entry in report.checks.items()
+                  if isinstance(entry, dict)]
+        lines += ["", f"Checks of `{signoff_command(name)}`:", ""]
+        lines += table(["Check", "Status"], checks) + [""]
+    return lines
+
+
+def split_condition(name):
+    found = re.fullmatch(r"(.*?)\s*\(([^()]*)\)", name)
+    return (found[1], found[2]) if found else (name, "")
+
+
+def model_section(models, top, plots):
+    corners = list(models)
+    runs = ", ".join(f"`{model_command(name)}`" for name in corners)
+    lines = ["## Model", "",
+             "The Python model of the output stage is fitted at each corner to the switch, driver "
+             "and balun runs of that corner, and then compared with the pa run of the same "
+             f"model bench on the transistors ({top}). It was run by {runs}, and each column "
+             "below comes from the run of its corner. Figures of the model are tagged `model`, "
+             "and each parameter names the run it was fitted to.", "",
+             "### Fitted parameters", ""]
+    # a condition in parentheses, such as the gate's top voltage, differs from corner to corner
+    labels = {name: [split_condition(p["name"]) for p in data["parameters"]]
+              for name, data in models.items()}
+    rows = []
+    for label in dict.fromkeys(label for found in labels.values() for label, _ in found):
+        cells, runs, unit = [], [], ""
+        for name, data in models.items():
+            index = next((i for i, (other, _) in enumerate(labels[name]) if other == label), None)
+            if index is None:
+                cells.append(NOT_MEASURED)
+                continue
+            parameter = data["parameters"][index]
+            condition = labels[name][index][1]
+            text = number(scalar(parameter["value"]))
+            cells.append(f"{text} ({condition})" if condition and is_number(parameter["value"])
+                         else text)
+            unit = parameter["unit"]
+            runs += [re.sub(r"_[\d.]+$", "", run.strip())
+                     for run in str(parameter["run"]).split(",")]
+        runs = list(dict.fromkeys(runs))
+        words = " and ".join(runs) + (" runs" if len(runs) > 1 else " run")
+        rows.append([label, unit, *cells, f"model, from the {words}"])
+    lines += table(["Parameter", "Unit", *corners, "Source"], rows)
+
+    lines += ["", "### Figures at each corner's own supply", ""]
+    labels = [("output power, model", "pout_model_dbm", "dBm", "model"),
+              ("drain efficiency, model", "drain_efficiency_pct", "%", "model"),
+              ("PAE, model", "pae_model_pct", "%", "model"),
+              ("drain efficiency, equation (7)", "eta_eq7_pct", "%", "model"),
+              ("AM-PM over the supply sweep", "ampm_deg_per_v", "deg/V", "model"),
+              ("AM-AM over the supply sweep", "amam_db_per_v", "dB/V", "model"),
+              ("output power, transistors", "pout_pa_dbm", "dBm", top),
+              ("output power error, model less transistors", "pout_error_signed_db", "dB", "model"),
+              ("output phase error, model less transistors", "phase_error_deg", "deg", "model")]
+    rows = [[label, unit, *(number(scalar(data["figures"][key])) for data in models.values()),
+             source] for label, key, unit, source in labels]
+    rows.insert(7, ["PAE, transistors", "%",
+                    *(number(scalar(data["transistors"]["pae_pct"]))
+                      for data in models.values()), top])
+    lines += table(["Figure", "Unit", *corners, "Source"], rows)
+    lines += ["", "The transistor figures come from the pa run of each model bench "
+              f"(`{model_command('CORNER')}`, run pa), at the supply of its corner.", ""]
+
+    lines += ["### Against supply", "",
+              "The drive at each supply is interpolated between the driver runs. Source: model.",
+              ""]
+    rows = []
+    for name, data in models.items():
+        for point in data["supply_sweep"]:
+            rows.append([name, *(number(scalar(point[key])) for key in
+                                 ("vdd_v", "pout_dbm", "drain_efficiency_pct", "pae_pct",
+                                  "phase_deg", "h2_dbc"))])
+    lines += table(["Corner", "VDD (V)", "Pout (dBm)", "Drain eff. (%)", "PAE (%)",
+                    "Phase (deg)", "H2 (dBc)"], rows)
+
+    lines += ["", "### Against drive", "",
+              "The gate swing about its mean is scaled at the corner's own supply. Source: model.",
+              ""]
+    rows = []
+    for name, data in models.items():
+        for point in data["drive_sweep"]:
+            rows.append([name, *(number(scalar(point[key])) for key in
+                                 ("drive_factor", "gate_swing_v", "pout_dbm",
+                                  "drain_efficiency_pct", "pae_pct", "r_on_ohm"))])
+    lines += table(["Corner", "Factor", "Swing (V)", "Pout (dBm)", "Drain eff. (%)", "PAE (%)",
+                    "R_on (ohm)"], rows)
+    lines += ["", f"![Output power and PAE against supply]({plots['power']})", "",
+              "The dots are the transistors' pa run at each corner's own supply.", "",
+              f"![Drain and gate at tt]({plots['waveforms_tt']})", "",
+              "One cycle of the drain DP and gate VBP at tt, from the pa run on the transistors "
+              "and from the model.", "",
+              f"![Output phase against supply]({plots['ampm']})", ""]
+    return lines
+
+
+def wake_section(report):
+    results = [result for result in report.results if result.row.bench in WAKE_BENCHES]
+    corners = [corner["name"] for corner in report.config.corners]
+    lines = ["## Wake-up and power-down", "",
+             "The figures below are the rows of the wake, start-up, RF-gap and power-down benches "
+             f"at every corner of `{signoff_command(report.config.name)}`.", ""]
+    rows = []
+    for result in results:
+        found = dict((where, value) for value, where in result.values)
+        cells = [number(found[corner]) if corner in found else
+                 ("not run" if result.row.corners and corner not in result.row.corners
+                  else NOT_MEASURED)
+                 for corner in corners]
+        rows.append([result.row.about or result.row.name, result.row.unit, result.row.limit(),
+                     *cells, result.source,
+                     f"{signoff_command(report.config.name)}, {result.row.bench}"])
+    header = ["Parameter", "Unit", "Limit", *corners, "Source", "Run"]
+    return lines + table(header, rows) + [""]
+
+
+def cm_section(curves, reports, plots):
+    top = reports[0]
+    source = bench_source(top.config, "cm")
+    lines = ["## Common-mode impedance", "",
+             "The cm bench holds both switches off and drives both drains with 1 A in common mode, "
+             "so |V(DP)| is the common-mode impedance seen at a drain. The class-E/F2 termination "
+             f"needs its peak at 2f0 = {SECOND_HARMONIC / 1e9:.2f} GHz. Source: {source}, "
+             f"`{signoff_command(top.config.name)}`, cm at each corner (cm.dat).", ""]
+    peaks = {}
+    for report in reports:
+        for result in report.results:
+            if result.row.bench == "cm":
+                peaks[(report.config.name, result.row.name)] = (
+                    dict((where, value) for value, where in result.values), result.source)
+    rows = []
+    for name, (frequency, impedance) in curves.items():
+        largest = int(np.argmax(impedance))
+        rows.append([name, number(frequency[largest] / 1e9), number(impedance[largest]),
+                     number(float(np.interp(SECOND_HARMONIC, frequency, impedance)))
+                     if frequency[0] <= SECOND_HARMONIC <= frequency[-1] else NOT_MEASURED])
+    lines += table(["Corner", "Largest impedance at (GHz)", "Largest impedance (ohm)",
+                    "Impedance at 2f0 (ohm)"], rows)
+    lines += ["", "The peak rows of both configurations, per corner:", ""]
+    corners = list(curves)
+    rows = []
+    for (config, row), (values, row_source) in peaks.items():
+        rows.append([f"{row} (`{signoff_command(config)}`)",
+                     *(number(values[corner]) if corner in values else NOT_MEASURED
+                       for corner in corners), row_source])
+    lines += table(["Row, GHz", *corners, "Source"], rows)
+    return lines + ["", f"![Common-mode impedance]({plots['cm']})", ""]
+
+
+def layout_section(report, picture, out):
+    checks = report.checks
+    command = signoff_command(report.config.name)
+
+    def figure_of(key, unit):
+        value = report.figures.get(key)
+        return f"{number(value)} {unit}" if is_number(value) else NOT_MEASURED
+
+    def items(check):
+        entry = checks.get(check, {})
+        texts = "; ".join(f"{item.get('name')}: {item.get('text')}"
+                          for item in entry.get("items", []))
+        return f"{entry.get('status', 'not run')}" + (f" ({texts})" if texts else "")
+
+    drawn = report.config.drawn
+    lines = ["## Layout", "",
+             f"The drawn block is {', '.join(drawn)}. Its figures come from `{command}` and are "
+             "tagged `extracted`.", ""]
+    rows = []
+    for cell in drawn:
+        rows += [[f"{cell} area", figure_of(f"{cell}.area_um2", "um2"), f"{command}, lvs"],
+                 [f"{cell} extracted wiring capacitance", figure_of(f"{cell}.wiring_fF", "fF"),
+                  f"{command}, pex"]]
+    rows += [["DRC", items("drc"), f"{command}, drc"], ["LVS", items("lvs"), f"{command}, lvs"]]
+    lines += table(["Figure", "Value", "Run"], rows)
+    return lines + ["", f"![{drawn[0]} layout]({relative(picture, out.parent)})", ""]
+
+
+def corners_section(config):
+    lines = ["## Operating conditions", "",
+             "The specification locks the corners below. A row is judged at every corner unless "
+             "it names its own, with a reason.", ""]
+    rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}",
+             corner.get("res", "nominal"), corner.get("cap", "nominal")]
+            for corner in config.corners]
+    header = ["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"]
+    return lines + table(header, rows) + [""]
+
+
+def write_document(out, reports, models, budget_text, curves, picture, plots):
+    top = reports[0]
+    links = {name: relative(path, out.parent) for name, path in plots.items()}
+    supplies = [corner["vdd"] for corner in top.config.corners]
+    supply = f"{min(supplies):.2f} to {max(supplies):.2f}"
+    lines = ["# hunt-switch datasheet", "",
+             "This file is generated by `make datasheet` (`python3 -m hunt_switch.datasheet`) and "
+             "must not be edited by hand.", "",
+             "hunt-switch is a 2.44 GHz class-E/F2 switched-mode power amplifier on SKY130. "
+             "The self-biased inverter inbuf squares the carrier, predrv splits it into two "
+             "complementary rails, and swcore drives a pseudo-differential nfet_g5v0d10v5 switch "
+             "pair through MIM coupling capacitors. The balun combines the drains into 50 ohm, "
+             "and its common-mode inductance opens the drains at 2f0. enbias gates the supplies "
+             "and biases the switch gates. The pa bench drives RFIN from a 50 ohm source with "
+             "0 dBm available at f0 and holds EN high.", "",
+             "| Port | Function |", "|---|---|",
+             "| RFIN | carrier input |", "| EN | enable, high for operation |",
+             "| RFOUT | output into 50 ohm |", f"| VDD | supply, {supply} V |",
+             "| VSS | ground |", "",
+             "Every figure is tagged with its source. `model` is the Python model of the output "
+             "stage, `schematic` a bench of schematic netlists alone, and `extracted` the drawn "
+             "block's C-only extraction. The benches that hold the drawn block are tagged "
+             "with it and with the other blocks as schematics.", ""]
+    lines += table(["Bench", "Source"],
+                   [[bench, bench_source(top.config, bench)] for bench in top.config.benches])
+    lines += [""]
+    lines += corners_section(top.config)
+    lines += results_section(reports)
+    lines += model_section(models, command_source(top.config, "model"), links)
+    lines += ["## Efficiency budget", "",
+              "`make budget` (`python3 -m hunt_switch.budget --tables build/tables`) evaluates "
+              "equations (7) and (8) of the class-E/F2 reference on the device tables of "
+              "`make tables`, with the drain wiring of the extracted swcore. Source: model "
+              "(budget equations). Limits are quoted at the right where a row binds the figure.",
+              "", "```", budget_text, "```", ""]
+    lines += wake_section(top)
+    lines += cm_section(curves, reports, links)
+    lines += layout_section(reports[1], picture, out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip() + "\n")
+
+
+# MAIN
+
+def build(signoff, model, tables, extracted, picture, out, plots, root=ROOT):
+    """Read every input, then write the document and its plots."""
+    signoff, model, out, plots = Path(signoff), Path(model), Path(out), Path(plots)
+    configs = [read_config(name, root) for name in CONFIGS]
+    reports = [read_report(signoff / config.name, config, root) for config in configs]
+    corners = configs[0].corners
+    models = {corner["name"]: read_model(model, corner) for corner in corners}
+    curves = {corner["name"]: read_cm(signoff / TOP, corner["name"]) for corner in corners}
+    budget_text = read_budget(tables, extracted, root / "signoff" / f"{TOP}.limits.toml")
+    if not Path(picture).is_file():
+        raise missing(picture, "make plot")
+
+    plots.mkdir(parents=True, exist_ok=True)
+    paths = {name: plots / f"{name}.png" for name in ("power", "waveforms_tt", "cm", "ampm")}
+    plot_power(models, paths["power"])
+    plot_waveforms(models["tt"], paths["waveforms_tt"])
+    plot_cm(curves, paths["cm"])
+    plot_ampm(models, paths["ampm"])
+    write_document(out, reports, models, budget_text, curves, picture, paths)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m hunt_switch.datasheet",
+        description="Write the datasheet and its plots from the sign-off, model and budget runs.")
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
+                        help="folder holding the reports of signoff run")
+    parser.add_argument("--model", default=str(ROOT / "build" / "model"),
+                        help="folder holding one model bench run per corner (make model)")
+    parser.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    parser.add_argument("--extracted", default=str(budget.EXTRACTED))
+    parser.add_argument("--picture", default=str(ROOT / "doc" / "swcore.png"),
+                        help="layout picture (make plot)")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args(argv)
+    try:
+        build(args.signoff, args.model, args.tables, args.extracted, args.picture, args.out,
+              args.plots)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out} and the plots in {args.plots}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
