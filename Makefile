@@ -84,5 +84,7 @@ model: $(STAMP) corner
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/model.txt
 
-datasheet:
-	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2; exit 2
+# The reports of signoff run and make model are read as found and never rebuilt here,
+# because those runs take long.
+datasheet: $(TABLES) $(EXTRACTED)
+	$(PYTHON) -m hunt_switch.datasheet
