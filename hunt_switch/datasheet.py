@@ -497,7 +497,7 @@ def plot_power(models, path):
     pae.set(xlabel="VDD (V)", ylabel="PAE (%)")
     for axes in (power, pae):
         axes.grid(alpha=0.3)
-    power.legend(fontsize=7, title="lines model, dots pa", title_fontsize=7)
+    power.legend(fontsize=7, title="lines model, dots transistors (pa)", title_fontsize=7)
     save(fig, path)
 
 
@@ -505,13 +505,19 @@ def plot_ampm(models, path):
     fig, axes = figure()
     for index, (name, data) in enumerate(models.items()):
         sweep = data["supply_sweep"]
-        axes.plot(numbers(p["vdd_v"] for p in sweep), numbers(p["phase_deg"] for p in sweep),
-                  color=f"C{index}", label=name)
-        axes.plot(data["corner"]["vdd"], scalar(data["transistors"]["phase_deg"]), "o",
-                  color=f"C{index}")
+        vdd = numbers(p["vdd_v"] for p in sweep)
+        phase = np.unwrap(numbers(p["phase_deg"] for p in sweep), period=360.0)
+        axes.plot(vdd, phase, color=f"C{index}", label=name)
+
+        # The pa phase is drawn within half a turn of the model's at the same supply, so a wrap
+        # at 180 deg does not set the two a turn apart.
+        here = data["corner"]["vdd"]
+        model = float(np.interp(here, vdd, phase))
+        offset = (model - scalar(data["transistors"]["phase_deg"]) + 180.0) % 360.0 - 180.0
+        axes.plot(here, model - offset, "o", color=f"C{index}")
     axes.set(xlabel="VDD (V)", ylabel="output phase against the source (deg)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, title="lines model, dots pa", title_fontsize=8)
+    axes.legend(fontsize=8, title="lines model, dots transistors (pa)", title_fontsize=8)
     save(fig, path)
 
 
@@ -588,7 +594,8 @@ def results_section(reports):
         name = report.config.name
         lines += [f"`{signoff_command(name)}` ended SIGNOFF {report.verdict}. Every row is "
                   "given with its worst figure over the corners it names and the corner where "
-                  "that figure occurs. Stretch rows gate nothing.", ""]
+                  "that figure occurs, and a row without a limit by its range. Stretch rows are marked "
+                  "and gate nothing.", ""]
         rows = []
         for result in report.results:
             rows.append([result.row.name, result.row.about or result.row.name, result.row.limit(),
