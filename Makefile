@@ -84,7 +84,18 @@ model: $(STAMP) corner
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/model.txt
 
-# The reports of signoff run and make model are read as found and never rebuilt here,
-# because those runs take long.
-datasheet: $(TABLES) $(EXTRACTED)
+# DATASHEET
+# The sign-off reports and model records are made only where missing, since a whole signoff
+# run takes about 35 minutes; rerun make check or make model to renew them.
+REPORTS := build/signoff/hunt_switch/report.json build/signoff/swcore/report.json
+RECORDS := $(foreach corner,$(CORNERS),build/model/$(corner)/spec/model/$(corner)/model.json)
+
+$(REPORTS): | $(STAMP) $(EXTRACTED)
+	signoff run signoff/$(word 3,$(subst /, ,$@)).toml; test -f $@
+
+$(RECORDS): | $(STAMP)
+	signoff sim $(CONFIG) model --corner $(word 3,$(subst /, ,$@)) --samples 0 \
+	  --out build/model/$(word 3,$(subst /, ,$@))
+
+datasheet: $(TABLES) $(EXTRACTED) $(REPORTS) $(RECORDS)
 	$(PYTHON) -m hunt_switch.datasheet

@@ -236,3 +236,83 @@ Closing the corners
      - ``doc/crossings.md``: every run completed. One row missed: PAE 24.4% at ss, 1.62 V,
        85 C with passives low, listed in ``signoff/pending``. H2 at sf and fs: -33.7 to
        -44.2 dBc.
+
+The model
+---------
+
+These findings were made while the model was fitted against the pa run. Figures are from
+``make model`` at each corner (``signoff sim`` of the model bench, extracted swcore, other blocks
+schematic) unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its figure
+   * - M1
+     - With each switch as 1/R_on of its gate voltage, the model gave 12.07 dBm at tt against
+       10.90 dBm from the transistors, and a 5.0 V drain peak against 4.3 V. The switch turns
+       on with about 1.9 V on its drain and is then in saturation, and near the current peak
+       the waveform asks for more than its saturation current.
+     - high
+     - The channel current is read from the switch run's I-V table. R_on stays as the table's
+       slope at the origin, for equation (7) (note on the linear-switch model).
+     - Model bench, row model_pout: +0.27 dB at tt, +0.26 dB at slow_cold, +0.19 dB at
+       slow_hot, +0.30 dB at fast_hot.
+   * - M2
+     - After 30 ns the driver run's gate mean sat at 1.12 V, 50 mV under the pa run's settled
+       1.17 V, because the gate bias network settles in about 60 ns.
+     - medium
+     - The driver run lasts 60 ns, and the model stops with an error when the gate mean of the
+       last five cycles differs from the five before by more than 5 mV.
+     - tests/test_model.py (unsettled gate refused). Driver runs at every corner pass the check.
+   * - M3
+     - VBN is not VBP half a cycle later. The rails differ by up to 10% of the swing at tt, so
+       a half-circuit solve with one gate for both sides misstates the pair.
+     - medium
+     - The drains are solved together against the balun's two-port admittance, each with its
+       own gate waveform. The model's H2 then comes from that asymmetry alone.
+     - tests/test_model.py (linear drain pair against a hand solution).
+   * - M4
+     - Between driver runs the gate waveforms were blended, which turned two delayed edges into
+       a step: the model's output power was flat from 1.62 to 1.68 V and then jumped 0.6 dB.
+     - medium
+     - The delay of the gate's fundamental is interpolated apart from the waveform's shape.
+     - tests/test_model.py (edge moved, not blended, in either order of the runs). Supply
+       sweep at tt: 9.67 to 12.33 dBm, monotonic.
+   * - M5
+     - Equation (7) gives 86 to 89% while the solve gives a drain efficiency (output power over
+       drain supply power) of 52 to 61%.
+     - low
+     - No fix. Equation (7) assumes zero-voltage switching and counts no balun loss. The balun
+       takes 0.68 dB at f0, and the switch discharges C_S from 1.9 to 2.5 V at turn-on
+       (switching-point in ``signoff/pending``). Both figures are printed side by side.
+     - ``make model``: equation (7) 87.3% and drain efficiency 61.0% at tt, 85.8% and 52.1%
+       at slow_hot.
+   * - M6
+     - The model's output phase leads the transistors' by 13.5 to 14.8 degrees at every corner.
+     - low
+     - No fix in the model. The switch follows its gate at once, and the driver run holds the
+       drains at ground, so the drain swing never reaches the gate through C_gd. AM-PM is a
+       slope, so a fixed lead does not bias it; the transistors' slope at tt is measured
+       outside CI for comparison.
+     - Model bench, phase_error_deg: 13.5 at tt, slow_cold and fast_hot, 14.8 at slow_hot.
+   * - M7
+     - The first model code doubled the Nyquist phasor, divided by zero with a single driver
+       run, and named driver runs to 10 mV, so a supply off that grid would overwrite the
+       1.80 V run.
+     - low
+     - Each mended, with a test.
+     - tests/test_model.py.
+   * - M8
+     - A switch netlisted at the wrong length is drawn at that length too, since the layout
+       reads its sizes from the cell, so LVS cannot see it.
+     - medium
+     - The own row switch_ron holds the model's R_on at tt to 25 ohm. The planted fault
+       switch_length sets both switches to 1 um and fails it.
+     - Model bench at tt with the fault applied (``signoff sim``): R_on 42.1 ohm against 18.5
+       ohm, pa 7.17 dBm (row pout_tt, at least 10 dBm), model 6.20 dBm.

@@ -19,6 +19,9 @@ inductance resonates with the drain capacitance at 2 f0, so the second harmonic 
 circuit (the class-E/F2 termination), and its differential load sets zero-voltage switching at
 f0. `enbias` gates the supplies and biases the switch gates from a threshold replica.
 
+The IP has no clocked logic. EN acts through transistor-level inverters in `enbias`, so there is
+no RTL, no logic bench and no digital flow.
+
 ## Results
 
 `signoff run signoff/hunt_switch.toml` in CI, with every block as transistors: swcore is its
@@ -48,15 +51,22 @@ benches hold no swcore. The worst figure over the four corners is given with its
 | Largest MIM voltage, EN to settled | at most 5 V | 3.48 V | fast_hot | extracted | met |
 | Largest MIM voltage, carrier back after a 100 ns gap | at most 5 V | 3.47 V | fast_hot | extracted | met |
 | Carrier back after a 100 ns gap, to within 1 dB | at most 200 ns | 3.7 ns | fast_hot | extracted | met |
-| Model against extracted transistors | at most 0.5 dB | | | | not built |
+| Model against extracted transistors, typical | at most 0.5 dB | +0.27 dB | tt | model, extracted | met |
+| Switch on-resistance at the gate's top, typical | at most 25 ohm | 18.5 ohm | tt | model fit, extracted | met |
 
-The MIM and RF-gap rows are the project's own, in `signoff/hunt_switch.toml`. The drawn core
+The MIM, RF-gap and switch on-resistance rows are the project's own, in `signoff/hunt_switch.toml`. The drawn core
 (`signoff run signoff/swcore.toml`) ends SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS
 match, 5475 um2 of area with 610 fF of extracted wiring, and its common-mode peak with the lumped balun as load at 4.54 GHz (slow_hot) to 4.95 GHz (fast_hot)
 (row core_cm_peak, 4.39 to 5.37 GHz). The balun alone (`make balun`, schematic) presents
 69.95 + j120.0 ohm to each drain at tt with 0.68 dB of insertion loss at f0, and
 78.9 + j123.8 ohm at the slow corners. Rows that are not met, and parts not built yet, are
 listed in `signoff/pending` with their reason.
+
+The Python model in `model/` (`make model CORNER=...`) fits R_on and C_S of the extracted core,
+the drive chain's energy per cycle and gate waveforms, and the balun as a scikit-rf network, all
+from its own runs at the corner, then solves both drains against the balun at every harmonic.
+Its output power is within 0.30 dB of the transistors at every corner (+0.27 dB at tt, +0.26 dB
+at slow_cold, +0.19 dB at slow_hot, +0.30 dB at fast_hot; `make model`).
 
 ![swcore layout](doc/swcore.png)
 
@@ -77,8 +87,10 @@ at tt and slow_hot from the tables and the extracted core. An unknown corner sto
 `make layout` draws swcore into `build/gds/swcore.gds` (`layout/swcore.py`, gdstk, sizes read
 from `cells/swcore.spice`), `make plot` renders it to `doc/swcore.png`, and `make pex` runs
 `signoff run signoff/swcore.toml` (Magic DRC and extraction, netgen LVS, the core's cm bench)
-and then pa, wake and cm on the extracted core at CORNER. `make model` and `make datasheet` stop
-with a message until those parts are built.
+and then pa, wake and cm on the extracted core at CORNER. `make model` runs the model bench at
+CORNER (its own switch, driver, balun and pa runs, about 10 minutes) and prints the model's table:
+fitted parameters with their runs, output power, drain efficiency, PAE and output phase against
+supply, and the same against gate drive.
 
 Two runs are kept outside CI and record their results in `doc/`: `make crossings` runs the
 shortest bench of each block at the crossing corners of `benches/crossings.toml`
@@ -97,6 +109,7 @@ means that everything that failed is listed in `signoff/pending`.
 | cells | one SPICE subcircuit a block, and the top `hunt_switch.spice` |
 | benches | ngspice decks, one a bench |
 | hunt_switch | tables, budget, class-E/F2 waveform solve, bench measurements and the sweeps kept outside CI |
+| model | the model: block runs, balun network, switch and driver fits, drain solve, and its bench |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the gdstk script that draws swcore, and its plot |
 | tests | tests of the Python code, and planted faults |
