@@ -10,8 +10,8 @@ cw_ena ENA VSS 10f  $ wire load estimate
 
 * GATE BIAS DIVIDER
 xswitch TOP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 0.13 V drop at tt; hvt keeps its power-down leakage under 1 nA
-xrdiv TOP VBG VSS sky130_fd_pr__res_high_po w=1 l=5.3  $ 2.1 kohm: 240 uA at tt, and a VBG source resistance of 0.7 kohm
-xreplica VBG VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ same L as the switch; at 240 uA its VGS is the switch threshold plus 0.35 V at tt
+xrdiv TOP VBG VSS sky130_fd_pr__res_high_po w=1 l=5.3  $ 2.1 kohm: about 175 uA at tt, and a VBG source resistance of about 0.6 kohm
+xreplica VBG VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ same L as the switch; at 175 uA its VGS is the switch threshold plus 0.5 V at tt, where 0.35 V cost 1.4 points of PAE at tt and 2.2 at slow_hot with passives low
 cw_vbg VBG VSS 5f  $ wire load estimate
 
 * GATE RESISTORS

@@ -316,3 +316,28 @@ schematic) unless a line names another run.
        switch_length sets both switches to 1 um and fails it.
      - Model bench at tt with the fault applied (``signoff sim``): R_on 42.1 ohm against 18.5
        ohm, pa 7.17 dBm (row pout_tt, at least 10 dBm), model 6.20 dBm.
+   * - M9
+     - The switch turns on with 1.9 V on its drain at tt and 2.5 V at the slow corners, so
+       the stage does not reach zero-voltage switching (S3, D4).
+     - medium
+     - Out of reach with the knobs at hand, after three attempts. The balun scan of the
+       corner repairs reached 1.27 V at tt at a cost in PAE. In the model at tt, the shunt
+       capacitance 30 or 60 fF lower gives 1.09 or 0.96 V with PAE down 1.2 or 4.6 points,
+       the balun's secondary and tuning MIM at plus or minus 10% give 1.07 V at best with PAE
+       down 0.3 points, and the gate bias 0.1 V higher or lower gives 1.57 or 1.41 V. The
+       model puts the turn-on loss near 0.9 mW a side at tt, so zero-voltage switching would
+       return about two points of PAE. Kept in ``signoff/pending`` with its best figure.
+     - Scans of the model outside the repository, on the runs of ``make model`` at tt (model
+       vd_on 1.45 V as built, against 1.93 V in the pa run).
+   * - M10
+     - PAE was 24.4% at ss, 1.62 V, 85 C with passives low (``make crossings``), under the
+       specification's 25%.
+     - high
+     - The model at that crossing put the gate bias first among the knobs at hand: 0.1 V more
+       gave 3.4 points of PAE, against 2.7 points for 30 fF more shunt capacitance and 1.4 for
+       the tuning MIM 10% larger. The enbias replica was narrowed from 10 to 6 um, then to
+       5 um, which sets VBG 0.5 V above the switch threshold instead of 0.35 V. The supply
+       current with RF removed rises with it, and that row has no limit.
+     - pa at the crossing (``signoff sim benches/crossings.toml``): 24.4% as built, 26.6% with
+       6 um, 27.1% with 5 um. pa at tt with 5 um: 11.46 dBm and 35.0% PAE. idle with 5 um:
+       -101.5 dBm at tt, under the floor at fast_hot, 15.4 and 21.0 mA.

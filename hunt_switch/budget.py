@@ -20,7 +20,7 @@ DESIGN = {
     "f0": 2.44e9,
     "gate_swing": 0.8,  # first guess of the amplitude at VBP and VBN
     "balun": {"q": 12.0, "loss_db": 0.68, "load": complex(70.0, 120.0)},  # each drain at tt (make balun)
-    "enbias": {"vbg_above_vth": 0.35},
+    "enbias": {"vbg_above_vth": 0.5},
     "predrv": {"taper": 2.1},
     "inbuf_enbias_power": 1e-3,
     "rfin_absorbed": 1e-3,  # all of 0 dBm available, an upper bound

@@ -187,7 +187,8 @@ def test_stage_follows_the_cell_width(tmp_path, width):
     assert core.vth == pytest.approx(VTH, abs=1e-6)
     assert core.c_gate == pytest.approx(c_gate, rel=1e-9)
     assert core.swing == pytest.approx(swing, rel=1e-6)
-    assert core.gate_high == pytest.approx(VTH + 0.35 + swing, rel=1e-6)
+    assert core.gate_high == pytest.approx(VTH + budget.DESIGN["enbias"]["vbg_above_vth"] + swing,
+                                           rel=1e-6)
     assert core.r_on == pytest.approx(RON_W / (width / 1000), rel=1e-9)
     assert core.c_out == pytest.approx(COUT * width * 1e-15, rel=1e-9)
     assert core.c_mim == pytest.approx(MIM_DENSITY * 15.0**2 / 2 * 1e-15, rel=1e-9)

@@ -107,8 +107,8 @@ def turn_on_waves(t):
 
 
 def turn_on_expected():
-    # the P gate rises through 0.95 V where cos = -0.35/0.8 and sin < 0
-    cosine = -0.35 / 0.8
+    # the P gate rises through 1.3 - VBG_ABOVE_VTH where cos = -VBG_ABOVE_VTH/0.8 and sin < 0
+    cosine = -measure.VBG_ABOVE_VTH / 0.8
     sine = -np.sqrt(1 - cosine**2)
     return 2.5 + 1.5 * sine + 0.5 * cosine, 2.0 + 1.0 * sine + 0.5 * cosine
 
@@ -117,8 +117,9 @@ def test_turn_on_drain_known_answer():
     t = timebase(points=2000)
     w = turn_on_waves(t)
     p_on, n_on = turn_on_expected()
-    assert p_on == pytest.approx(0.932, abs=1e-3)
-    assert n_on == pytest.approx(0.882, abs=1e-3)
+    assert measure.VBG_ABOVE_VTH == 0.5
+    assert p_on == pytest.approx(1.0166, abs=1e-3)
+    assert n_on == pytest.approx(0.9069, abs=1e-3)
     window = (20 / F0, 30 / F0)
     assert measure.turn_on_drain(t, w["vbp"], w["dp"], *window) == pytest.approx(p_on, abs=0.01)
     assert measure.turn_on_drain(t, w["vbn"], w["dn"], *window) == pytest.approx(n_on, abs=0.01)
