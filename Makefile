@@ -7,6 +7,9 @@ GDS := build/gds/swcore.gds
 EXTRACTED := build/extracted/swcore.spice
 TABLES := build/tables/.done
 SHELL := /bin/bash
+# one BLAS thread a process, since many simulations and model runs share the cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout plot pex model datasheet \
