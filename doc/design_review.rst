@@ -341,3 +341,48 @@ schematic) unless a line names another run.
      - pa at the crossing (``signoff sim benches/crossings.toml``): 24.4% as built, 26.6% with
        6 um, 27.1% with 5 um. pa at tt with 5 um: 11.46 dBm and 35.0% PAE. idle with 5 um:
        -101.5 dBm at tt, under the floor at fast_hot, 15.4 and 21.0 mA.
+
+The datasheet and the commands
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its figure
+   * - DS1
+     - signoff's table and values file word every row "on the schematic", also where the bench
+       holds the extracted swcore, so they cannot tag a figure.
+     - medium
+     - The datasheet tags each bench from its deck: a bench that holds swcore is "extracted
+       swcore, other blocks schematic", one that holds no drawn block is "schematic", and the
+       model's figures are "model".
+     - tests/test_datasheet.py; ``make datasheet``.
+   * - DS2
+     - The cm bench printed only its peak, so no run held the common-mode impedance against
+       frequency for the datasheet.
+     - low
+     - The cm bench also writes the impedance magnitude to cm.dat in its run folder.
+     - ``make datasheet``: one curve a corner, 3 to 7 GHz.
+   * - DS3
+     - A report and a values file left by two different runs would mix their figures.
+     - low
+     - The datasheet stops when the two disagree on any row's worst figure.
+     - tests/test_datasheet.py.
+   * - DS4
+     - With BLAS on all cores, the model's solves and the tests slowed to a crawl while CI ran
+       simulations beside them (pytest ran past 4 minutes, against 10 s with one thread).
+     - medium
+     - One BLAS thread a process, set by the model package, the tests and the Makefile.
+     - pytest: 191 tests in 10 s beside a running ``signoff run``.
+   * - DS5
+     - The budget's test of the project's own cell needs the extracted swcore, which a fresh
+       clone does not hold.
+     - low
+     - No change: ``make check`` extracts the core before pytest runs. Running pytest alone on
+       a fresh clone fails that test, which names the missing file.
+     - ``.ci/run`` on a fresh clone.

@@ -90,12 +90,18 @@ from `cells/swcore.spice`), `make plot` renders it to `doc/swcore.png`, and `mak
 and then pa, wake and cm on the extracted core at CORNER. `make model` runs the model bench at
 CORNER (its own switch, driver, balun and pa runs, about 10 minutes) and prints the model's table:
 fitted parameters with their runs, output power, drain efficiency, PAE and output phase against
-supply, and the same against gate drive.
+supply, and the same against gate drive. `make datasheet` writes `doc/datasheet.md` and its plots
+in `doc/plots/` from the reports of `signoff run` on both configurations and the model records of
+the four corners, and makes whichever of those is missing first (a whole `signoff run` takes
+about 35 minutes).
 
 Two runs are kept outside CI and record their results in `doc/`: `make crossings` runs the
 shortest bench of each block at the crossing corners of `benches/crossings.toml`
 (`doc/crossings.md`), and `make seeds` runs pa with its 20 mismatch seeds at slow_cold
 (`doc/mismatch-slow-cold.md`). Both take `JOBS=N` for the number of runs at once.
+
+Every Python package that the project imports (numpy, scipy, scikit-rf, matplotlib, gdstk, pytest
+and pillow for the plots) is served by the package registry, so none stands in for another.
 
 The project needs ngspice, the sky130A kit under `$PDK_ROOT` and `signoff`, the project's
 sign-off command, which judges the benches against the locked limits in
