@@ -34,15 +34,15 @@ tables: $(TABLES)
 # tt and slow_hot unless CORNER is given
 BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt slow_hot)
 
-budget: $(TABLES) $(EXTRACTED) corner
+budget: corner $(TABLES) $(EXTRACTED)
 	$(PYTHON) -m hunt_switch.budget --tables build/tables --corner $(BUDGET_CORNERS)
 
-bench: $(STAMP) corner
+bench: corner $(STAMP)
 	signoff sim $(CONFIG) pa --corner $(CORNER) --samples 0 | grep -E '^pa ' \
 	  | sed 's/^pa [^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
 	  | grep -E 'pout_dbm|pae_pct|h2_dbc|idd_ma|pdc_mw|not settled|exited|error'
 
-wake rfgap idle pd cm loop startup balun: $(STAMP) corner
+wake rfgap idle pd cm loop startup balun: corner $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # OUTSIDE CI
@@ -69,7 +69,7 @@ plot: $(GDS)
 	$(PYTHON) layout/plot.py --gds $(GDS) --out doc/swcore.png
 
 # core sign-off, then the top-level benches on its extraction
-pex: $(GDS) corner
+pex: corner $(GDS)
 	signoff run signoff/swcore.toml
 	@for bench in pa wake cm; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/pex/$$bench-$(CORNER) || exit 1; \
@@ -83,7 +83,7 @@ check: $(STAMP) $(EXTRACTED)
 
 # MODEL
 # The model bench simulates its own switch, driver, balun and pa runs at CORNER.
-model: $(STAMP) corner
+model: corner $(STAMP)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/model.txt
 
