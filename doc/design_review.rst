@@ -233,9 +233,9 @@ Closing the corners
      - No corner covered crossings of the specification's ranges.
      - low
      - ``make crossings`` runs pa, loop, startup, cm, balun, idle and pd at nine crossings.
-     - ``doc/crossings.md``: every run completed. One row missed: PAE 24.4% at ss, 1.62 V,
-       85 C with passives low, listed in ``signoff/pending``. H2 at sf and fs: -33.7 to
-       -44.2 dBc.
+     - ``doc/crossings.md``: every run completed. The first run missed one row, PAE 24.4% at
+       ss, 1.62 V, 85 C with passives low, mended as M10. After M10 no row is missed, and the
+       worst PAE is 27.1% at that crossing.
 
 The model
 ---------
