@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and arithmetic alone. Each
 finding below names the case that failed, what the design does about it and the run that covers
 it. Figures of the first two tables are from the first cut's schematic, as they stood when each
-finding was closed. The last two tables give the corner repairs, with figures from
-``signoff run signoff/hunt_switch.toml`` in CI on the netlists in this repository, where swcore
+finding was closed. The next two tables give the corner repairs, with figures from
+``signoff run signoff/hunt_switch.toml`` in CI before the gate-bias change (M10), where swcore
 is extracted from its layout and the other blocks are schematics, unless a line names another
-run (``signoff sim`` of one bench at one corner, or a ``make`` target).
+run (``signoff sim`` of one bench at one corner, or a ``make`` target). The tables on the model
+and the datasheet come last. Their figures are from the netlists in this repository, and the
+datasheet gives every current figure.
 
 Review of the plan
 ------------------
@@ -261,8 +263,9 @@ schematic) unless a line names another run.
      - high
      - The channel current is read from the switch run's I-V table. R_on stays as the table's
        slope at the origin, for equation (7) (note on the linear-switch model).
-     - Model bench, row model_pout: +0.27 dB at tt, +0.26 dB at slow_cold, +0.19 dB at
-       slow_hot, +0.30 dB at fast_hot.
+     - Model bench, row model_pout, with the gate bias of M10: +0.22 dB at tt (``signoff run``),
+       +0.29 dB at slow_cold, +0.21 dB at slow_hot, +0.32 dB at fast_hot. Before M10: +0.27,
+       +0.26, +0.19 and +0.30 dB.
    * - M2
      - After 30 ns the driver run's gate mean sat at 1.12 V, 50 mV under the pa run's settled
        1.17 V, because the gate bias network settles in about 60 ns.
@@ -285,22 +288,23 @@ schematic) unless a line names another run.
      - tests/test_model.py (edge moved, not blended, in either order of the runs). Supply
        sweep at tt: 9.67 to 12.33 dBm, monotonic.
    * - M5
-     - Equation (7) gives 86 to 89% while the solve gives a drain efficiency (output power over
-       drain supply power) of 52 to 61%.
+     - Equation (7) gives 86 to 90% while the solve gives a drain efficiency (output power over
+       drain supply power) of 54 to 63%.
      - low
      - No fix. Equation (7) assumes zero-voltage switching and counts no balun loss. The balun
        takes 0.68 dB at f0, and the switch discharges C_S from 1.9 to 2.5 V at turn-on
        (switching-point in ``signoff/pending``). Both figures are printed side by side.
-     - ``make model``: equation (7) 87.3% and drain efficiency 61.0% at tt, 85.8% and 52.1%
-       at slow_hot.
+     - Model bench: equation (7) 87.9% and drain efficiency 62.5% at tt, 85.9% and 54.3% at
+       slow_hot.
    * - M6
-     - The model's output phase leads the transistors' by 13.5 to 14.8 degrees at every corner.
+     - The model's output phase leads the transistors' by 12.7 to 13.7 degrees at every corner.
      - low
      - No fix in the model. The switch follows its gate at once, and the driver run holds the
        drains at ground, so the drain swing never reaches the gate through C_gd. AM-PM is a
-       slope, so a fixed lead does not bias it; the transistors' slope at tt is measured
-       outside CI for comparison.
-     - Model bench, phase_error_deg: 13.5 at tt, slow_cold and fast_hot, 14.8 at slow_hot.
+       slope, so a fixed lead does not bias it.
+     - Model bench, phase_error_deg: 12.7 at tt, 12.9 at slow_cold, 13.7 at slow_hot and
+       fast_hot. AM-PM at tt: model 211 deg/V, pa bench at 1.62, 1.80 and 1.98 V
+       (``signoff sim ... pa --corner tt --at vdd=1.62,1.98``) 219 deg/V.
    * - M7
      - The first model code doubled the Nyquist phasor, divided by zero with a single driver
        run, and named driver runs to 10 mV, so a supply off that grid would overwrite the
@@ -318,7 +322,8 @@ schematic) unless a line names another run.
        ohm, pa 7.17 dBm (row pout_tt, at least 10 dBm), model 6.20 dBm.
    * - M9
      - The switch turns on with 1.9 V on its drain at tt and 2.5 V at the slow corners, so
-       the stage does not reach zero-voltage switching (S3, D4).
+       the stage does not reach zero-voltage switching (S3, D4). With the gate bias of M10 the
+       pa bench reads 2.09 V at tt and 2.75 to 2.78 V at the slow corners.
      - medium
      - Out of reach with the knobs at hand, after three attempts. The balun scan of the
        corner repairs reached 1.27 V at tt at a cost in PAE. In the model at tt, the shunt
@@ -327,8 +332,8 @@ schematic) unless a line names another run.
        down 0.3 points, and the gate bias 0.1 V higher or lower gives 1.57 or 1.41 V. The
        model puts the turn-on loss near 0.9 mW a side at tt, so zero-voltage switching would
        return about two points of PAE. Kept in ``signoff/pending`` with its best figure.
-     - Scans of the model outside the repository, on the runs of ``make model`` at tt (model
-       vd_on 1.45 V as built, against 1.93 V in the pa run).
+     - Scans of the model outside the repository, on the runs of ``make model`` at tt before
+       M10 (model vd_on 1.45 V as built, against 1.93 V in the pa run).
    * - M10
      - PAE was 24.4% at ss, 1.62 V, 85 C with passives low (``make crossings``), under the
        specification's 25%.
