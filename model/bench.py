@@ -81,9 +81,9 @@ class Model:
         return drain.solve(self.device.channel, drive.gate, self.charge(drive), self.balun,
                            drive.vdd, self.f0)
 
-    def point(self, drive):
+    def point(self, drive, steady=None):
         """Output power, drain efficiency, PAE, output phase and the budget at one drive."""
-        steady = self.steady(drive)
+        steady = steady or self.steady(drive)
         r_on = self.device.r_on(drive.gate.max())
         peak = float(steady.drain.max())
         gate_low = self.gate_low(drive)
@@ -194,28 +194,30 @@ def evaluate(folder, done, corner):
               for name, path in done.items() if name.startswith("driver_")]
     model = Model(balun, device, drives)
     vdd = corner["vdd"]
-    here = model.point(driver.interpolate(drives, vdd))
+    drive = driver.interpolate(drives, vdd)
+    steady = model.steady(drive)
+    here = model.point(drive, steady)
     sweep = model.supply_sweep()
     drive_points = model.drive_sweep(vdd)
     slopes = am_pm(sweep)
     pa = transistor_run(done["pa"])
-    steady = model.steady(driver.interpolate(drives, vdd))
 
     error = here["pout_dbm"] - pa["pout_dbm"]
+    load = network.drain_impedance(balun)[1]
     driver_run = f"driver_{vdd:g}"
     parameters = [
-        (f"R_on at the gate's top ({driver.interpolate(drives, vdd).gate.max():.2f} V)",
+        (f"R_on at the gate's top ({drive.gate.max():.2f} V)",
          here["r_on_ohm"], "ohm", f"switch, {driver_run}"),
         ("C_out, switch and wiring, 0 V to the drain's peak", here["c_out_ff"], "fF", "switch"),
         ("C_S, all of the drain, 0 V to the drain's peak", here["c_s_ff"], "fF", "switch"),
         ("alpha = C_out/C_S", here["alpha"], "", "switch"),
         ("driver energy per cycle", here["edrv_pj"], "pJ", driver_run),
         ("input power taken from the source",
-         measure.dbm(driver.interpolate(drives, vdd).pin), "dBm", driver_run),
+         measure.dbm(drive.pin), "dBm", driver_run),
         ("balun drain impedance at f0, real part",
-         network.drain_impedance(balun)[1].real, "ohm", "balun"),
+         load.real, "ohm", "balun"),
         ("balun drain impedance at f0, imaginary part",
-         network.drain_impedance(balun)[1].imag, "ohm", "balun"),
+         load.imag, "ohm", "balun"),
     ]
     comparison = {"model_dbm": here["pout_dbm"], "pa_dbm": pa["pout_dbm"], "error_db": error,
                   "model_phase_deg": here["phase_deg"], "pa_phase_deg": pa["phase_deg"]}
@@ -246,7 +248,7 @@ def evaluate(folder, done, corner):
         "waveform": {"time_ps": list(1e12 * np.arange(SAMPLES) / (SAMPLES * F0)),
                      "drain_v": list(steady.drain[0]),
                      "switch_ma": list(1e3 * steady.switch_current[0]),
-                     "gate_v": list(driver.interpolate(drives, vdd).gate[0])},
+                     "gate_v": list(drive.gate[0])},
         "transistors": pa,
         "runs": {name: str(path) for name, path in done.items()},
     }

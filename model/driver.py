@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.runs import read_numbers
+
 R_SOURCE = 50.0
 WINDOW_CYCLES = 5
 SETTLED_V = 0.005  # gate mean of the last window against the window before it
@@ -42,12 +44,7 @@ def fold(t, y, t0, cycles, f0, samples):
 
 def read_drive(folder, vdd, f0, samples):
     path = Path(folder) / "driver.dat"
-    if not path.is_file():
-        raise DriverError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DriverError(f"{path}: unreadable ({error})") from None
+    data = read_numbers(path, DriverError)
     if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
         raise DriverError(f"{path}: expected {2 * len(COLUMNS)} finite columns")
     t = data[:, 0]

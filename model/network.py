@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from model.runs import read_numbers
+
 R_LOAD = 50.0  # the output port's reference, so a matched termination is the 50 ohm load
 PORTS = ("dp", "dn", "out")
 SYMMETRY = 0.01
@@ -21,12 +23,7 @@ def read_network(folder, f0, harmonics):
     z = np.zeros((harmonics + 1, 3, 3), dtype=complex)
     for column in range(3):
         path = Path(folder) / f"balun_{column + 1}.dat"
-        if not path.is_file():
-            raise NetworkError(f"{path}: missing")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except ValueError as error:
-            raise NetworkError(f"{path}: unreadable ({error})") from None
+        data = read_numbers(path, NetworkError)
         if data.shape != (harmonics + 1, 9):
             raise NetworkError(f"{path}: {data.shape[0]} x {data.shape[1]} values, expected "
                                f"{harmonics + 1} x 9")

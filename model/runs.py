@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -16,6 +18,18 @@ MINUTES = 20
 
 class RunError(RuntimeError):
     pass
+
+
+def read_numbers(path, error):
+    """A file of numbers written by ngspice, as a 2-D array; raises error when it is missing or
+    unreadable."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: missing")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as reason:
+        raise error(f"{path}: unreadable ({reason})") from None
 
 
 def subcircuits(text):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.runs import read_numbers
+
 R_ON_VDS = 0.05  # drain voltage at which the channel is read as a resistance
 CAPACITANCE = re.compile(r"^capacitance\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
@@ -87,13 +89,9 @@ def read_switch(folder):
     folder = Path(folder)
     table = folder / "switch_iv.dat"
     log = folder / "run.log"
-    for path in (table, log):
-        if not path.is_file():
-            raise SwitchError(f"{path}: missing")
-    try:
-        data = np.loadtxt(table, ndmin=2)
-    except ValueError as error:
-        raise SwitchError(f"{table}: unreadable ({error})") from None
+    if not log.is_file():
+        raise SwitchError(f"{log}: missing")
+    data = read_numbers(table, SwitchError)
     if data.shape[1] != 4 or not np.all(np.isfinite(data)):
         raise SwitchError(f"{table}: expected four finite columns (vd, id, vd, vg)")
     drain, current, gate = data[:, 0], data[:, 1], data[:, 3]
