@@ -5,7 +5,7 @@
 * and temperature come from the kit. Each l is the drawn length times the skin and crowding
 * factor at 2.44 GHz. Segment capacitances use the Magic tech file's nominal coefficients
 * and, for the RDL, the kit's typical ones.
-.subckt balun DP DN CT OUT VSS
+.subckt balun DP DN CT OUT RET VSS
 
 * RDL
 * The combined library defines no RDL value at most corners, so the sheet and glass-cut
@@ -15,8 +15,8 @@
 .param rdl_cut={0.0102411-0.554273*sw_sky130_fd_pr__res_generic_m5_rs+14.2828*sw_sky130_fd_pr__res_generic_m5_rs*sw_sky130_fd_pr__res_generic_m5_rs}
 
 * PRIMARY, DP HALF
-lpa1 DP pa1__l 1.36926n
-rpa1_1met5 pa1__l pa1__1 sky130_fd_pr__res_generic_m5 w=14 l=71.8392
+lpa1 DP pa1__l 1.36318n
+rpa1_1met5 pa1__l pa1__1 sky130_fd_pr__res_generic_m5 w=14 l=66.3333
 rpa1_2rdl pa1__1 pa1__2 {rdl_sheet*3.95543} tc1=0.00393 tc2=0
 rpa1_3rdl pa1__2 pa1__3 {rdl_sheet*135.608} tc1=0.00393 tc2=0
 rvpa1_4 pa1__3 pa1__4 {rdl_cut/1} tc1=0.00393 tc2=0    $ via a2_met5_rdl, 1 cut
@@ -42,10 +42,10 @@ rpb2_2met5 pb2__1 pb2__2 sky130_fd_pr__res_generic_m5 w=24 l=165.158
 rpb2_3rdl pb2__2 pb2__3 {rdl_sheet*31.0769} tc1=0.00393 tc2=0
 rvpb2_4 pb2__3 pb2__4 {rdl_cut/1} tc1=0.00393 tc2=0    $ via b7_met5_rdl, 1 cut
 rvpb2_5 pb2__4 b11 {rdl_cut/1} tc1=0.00393 tc2=0    $ via b10_met5_rdl, 1 cut
-lpb3 b11 pb3__l 1.10444n
+lpb3 b11 pb3__l 1.09836n
 rpb3_1rdl pb3__l pb3__1 {rdl_sheet*100.692} tc1=0.00393 tc2=0
 rpb3_2rdl pb3__1 pb3__2 {rdl_sheet*3.95543} tc1=0.00393 tc2=0
-rpb3_3met5 pb3__2 pb3__3 sky130_fd_pr__res_generic_m5 w=14 l=71.8389
+rpb3_3met5 pb3__2 pb3__3 sky130_fd_pr__res_generic_m5 w=14 l=66.3329
 rvpb3_4 pb3__3 pb3__4 {rdl_cut/1} tc1=0.00393 tc2=0    $ via b14_met5_rdl, 1 cut
 rvpb3_5 pb3__4 pb3__5 {rcvia4/30} tc1=0.00177 tc2=-1.6e-07    $ via dn_met4_met5, 30 cuts
 rvpb3_6 pb3__5 pb3__6 {rcvia3/68} tc1=0.002366 tc2=-1.025e-05    $ via dn_met3_met4, 68 cuts
@@ -88,26 +88,26 @@ rsup_1met3 sup__l CT sky130_fd_pr__res_generic_m3 w=24 l=40.007
 * GROUND RETURN
 lgnd cold gnd__l 0.0123516n
 rgnd_1rdl gnd__l gnd__1 {rdl_sheet*1.3022} tc1=0.00393 tc2=0
-rvgnd_2 gnd__1 gnd__2 {rdl_cut/1} tc1=0.00393 tc2=0    $ via vss_met5_rdl, 1 cut
-rvgnd_3 gnd__2 gnd__3 {rcvia4/9} tc1=0.00177 tc2=-1.6e-07    $ via vss_met4_met5, 9 cuts
-rvgnd_4 gnd__3 VSS {rcvia3/144} tc1=0.002366 tc2=-1.025e-05    $ via vss_met3_met4, 144 cuts
+rvgnd_2 gnd__1 gnd__2 {rdl_cut/1} tc1=0.00393 tc2=0    $ via ret_met5_rdl, 1 cut
+rvgnd_3 gnd__2 gnd__3 {rcvia4/9} tc1=0.00177 tc2=-1.6e-07    $ via ret_met4_met5, 9 cuts
+rvgnd_4 gnd__3 RET {rcvia3/144} tc1=0.002366 tc2=-1.025e-05    $ via ret_met3_met4, 144 cuts
 
 * COUPLING
-kpa1_pa2 lpa1 lpa2 -0.041243
-kpa1_pa3 lpa1 lpa3 0.302574
-kpa1_pb1 lpa1 lpb1 0.025487
-kpa1_pb2 lpa1 lpb2 0.320018
-kpa1_pb3 lpa1 lpb3 -0.087392
-kpa1_tap lpa1 ltap 0.066524
-kpa1_sec1 lpa1 lsec1 -0.508461
-kpa1_sec2 lpa1 lsec2 -0.056053
-kpa1_sec3 lpa1 lsec3 0.003779
-kpa1_sup lpa1 lsup 0.042819
-kpa1_gnd lpa1 lgnd 0.039219
+kpa1_pa2 lpa1 lpa2 -0.040780
+kpa1_pa3 lpa1 lpa3 0.302653
+kpa1_pb1 lpa1 lpb1 0.026054
+kpa1_pb2 lpa1 lpb2 0.320209
+kpa1_pb3 lpa1 lpb3 -0.084940
+kpa1_tap lpa1 ltap 0.066410
+kpa1_sec1 lpa1 lsec1 -0.508919
+kpa1_sec2 lpa1 lsec2 -0.056694
+kpa1_sec3 lpa1 lsec3 0.003638
+kpa1_sup lpa1 lsup 0.042748
+kpa1_gnd lpa1 lgnd 0.039140
 kpa2_pa3 lpa2 lpa3 -0.021738
 kpa2_pb1 lpa2 lpb1 0.502536
 kpa2_pb2 lpa2 lpb2 0.013056
-kpa2_pb3 lpa2 lpb3 0.345673
+kpa2_pb3 lpa2 lpb3 0.345987
 kpa2_tap lpa2 ltap -0.214835
 kpa2_sec1 lpa2 lsec1 0.077711
 kpa2_sec2 lpa2 lsec2 -0.440762
@@ -116,7 +116,7 @@ kpa2_sup lpa2 lsup -0.083157
 kpa2_gnd lpa2 lgnd -0.058513
 kpa3_pb1 lpa3 lpb1 0.114670
 kpa3_pb2 lpa3 lpb2 0.425520
-kpa3_pb3 lpa3 lpb3 -0.055635
+kpa3_pb3 lpa3 lpb3 -0.055146
 kpa3_tap lpa3 ltap 0.068601
 kpa3_sec1 lpa3 lsec1 -0.356289
 kpa3_sec2 lpa3 lsec2 -0.045915
@@ -124,26 +124,26 @@ kpa3_sec3 lpa3 lsec3 0.008868
 kpa3_sup lpa3 lsup 0.041889
 kpa3_gnd lpa3 lgnd 0.036753
 kpb1_pb2 lpb1 lpb2 -0.021610
-kpb1_pb3 lpb1 lpb3 0.280225
+kpb1_pb3 lpb1 lpb3 0.280413
 kpb1_tap lpb1 ltap -0.060505
 kpb1_sec1 lpb1 lsec1 0.072703
 kpb1_sec2 lpb1 lsec2 -0.441666
 kpb1_sec3 lpb1 lsec3 -0.114675
 kpb1_sup lpb1 lsup -0.036946
 kpb1_gnd lpb1 lgnd -0.037493
-kpb2_pb3 lpb2 lpb3 -0.107731
+kpb2_pb3 lpb2 lpb3 -0.107467
 kpb2_tap lpb2 ltap 0.132828
 kpb2_sec1 lpb2 lsec1 -0.526183
 kpb2_sec2 lpb2 lsec2 0.117611
 kpb2_sec3 lpb2 lsec3 -0.216741
 kpb2_sup lpb2 lsup 0.069713
 kpb2_gnd lpb2 lgnd 0.047476
-kpb3_tap lpb3 ltap -0.074071
-kpb3_sec1 lpb3 lsec1 0.119901
-kpb3_sec2 lpb3 lsec2 -0.533496
-kpb3_sec3 lpb3 lsec3 -0.021819
-kpb3_sup lpb3 lsup -0.047677
-kpb3_gnd lpb3 lgnd -0.051524
+kpb3_tap lpb3 ltap -0.073984
+kpb3_sec1 lpb3 lsec1 0.119510
+kpb3_sec2 lpb3 lsec2 -0.534371
+kpb3_sec3 lpb3 lsec3 -0.021713
+kpb3_sup lpb3 lsup -0.047623
+kpb3_gnd lpb3 lgnd -0.051481
 ktap_sec1 ltap lsec1 -0.142727
 ktap_sec2 ltap lsec2 0.063941
 ktap_sec3 ltap lsec3 0.127612
@@ -164,42 +164,43 @@ ksup_gnd lsup lgnd 0.098649
 c1 CT OUT 1.297f
 c2 CT VSS 7.577f
 c3 CT s5 1.137f
-c4 DN VSS 79.55f
+c4 DN VSS 78.87f
 c5 DP OUT 1.061f
-c6 DP VSS 130.2f
+c6 DP VSS 129.5f
 c7 DP s5 1.061f
 c8 DP tap 0.3399f
 c9 DP tap_edge 0.3399f
 c10 OUT VSS 99.2f
 c11 OUT a6 3.184f
 c12 OUT tap_edge 1.297f
-c13 VSS a10 216.8f
-c14 VSS a6 257.3f
-c15 VSS b11 256.8f
-c16 VSS b5 264.9f
-c17 VSS cold 44.06f
-c18 VSS s5 309f
-c19 VSS s7 205.8f
-c20 VSS tap 266.4f
-c21 VSS tap_edge 31.45f
-c22 a10 b11 0.7076f
-c23 a10 b5 4.051f
-c24 a10 tap 4.092f
-c25 a10 tap_edge 1.52f
-c26 a6 b11 2.123f
-c27 a6 b5 2.123f
-c28 a6 s5 3.184f
-c29 a6 tap 4.219f
-c30 a6 tap_edge 4.219f
-c31 b11 cold 3.184f
-c32 b11 s7 3.184f
-c33 b11 tap 13.4f
-c34 b11 tap_edge 13.4f
-c35 b5 cold 1.061f
-c36 b5 s7 1.061f
-c37 b5 tap 16.74f
-c38 b5 tap_edge 13.4f
-c39 s5 tap_edge 1.137f
+c13 RET VSS 4.15f
+c14 VSS a10 216.8f
+c15 VSS a6 257.1f
+c16 VSS b11 256.5f
+c17 VSS b5 264.9f
+c18 VSS cold 44.06f
+c19 VSS s5 309f
+c20 VSS s7 205.8f
+c21 VSS tap 266.4f
+c22 VSS tap_edge 31.45f
+c23 a10 b11 0.7076f
+c24 a10 b5 4.051f
+c25 a10 tap 4.092f
+c26 a10 tap_edge 1.52f
+c27 a6 b11 2.123f
+c28 a6 b5 2.123f
+c29 a6 s5 3.184f
+c30 a6 tap 4.219f
+c31 a6 tap_edge 4.219f
+c32 b11 cold 3.184f
+c33 b11 s7 3.184f
+c34 b11 tap 13.4f
+c35 b11 tap_edge 13.4f
+c36 b5 cold 1.061f
+c37 b5 s7 1.061f
+c38 b5 tap 16.74f
+c39 b5 tap_edge 13.4f
+c40 s5 tap_edge 1.137f
 
 * MIM
 xtune OUT cold sky130_fd_pr__cap_mim_m3_1 w=18 l=18

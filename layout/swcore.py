@@ -159,19 +159,28 @@ def flavour(model):
 
 @dataclass
 class Row:
-    """A finger row: diffusion from (x, y), gates bused on top, dummies at both ends."""
+    """A finger row: diffusion from (x, y), gates bused on top, dummies at both ends. Instances
+    in `joined` continue the row after the first, each with its own gate bar."""
 
     instance: object
     dummies: int = 0
     x: int = 0
     y: int = 0
+    joined: tuple = ()
 
     def __post_init__(self):
         device = self.instance
+        self.segments = (device, *self.joined)
+        self.counts = [int(segment.number("nf", 1)) for segment in self.segments]
         self.kind = flavour(device.model)
-        self.fingers = int(device.number("nf", 1))
-        self.width = nm(device.number("w") / self.fingers)
+        self.fingers = sum(self.counts)
+        self.width = nm(device.number("w") / self.counts[0])
         self.length = nm(device.number("l"))
+        for segment, count in zip(self.segments[1:], self.counts[1:]):
+            if (flavour(segment.model) != self.kind or nm(segment.number("w") / count) != self.width
+                    or nm(segment.number("l")) != self.length):
+                raise SystemExit(f"{segment.name} has other fingers than {device.name}, so it "
+                                 "cannot share its row")
         self.contact = 290 if self.kind.thick else 330  # source or drain between gates
         self.to_tap = 500 if self.kind.thick else 400
         self.below = 1100 if self.dummies else 500  # diffusion to the ring under it
@@ -207,14 +216,15 @@ class Row:
         x0, y0, x1, y1 = self.inner_box()
         return x0 - RING, y0 - RING, x1 + RING, y1 + RING
 
-    def centres(self):
-        """Middles of the first and last gate that the bar joins."""
-        first = self.x + self.contact + self.dummies * self.pitch + self.length // 2
-        return first, first + (self.fingers - 1) * self.pitch
+    def centres(self, segment=0):
+        """Middles of the first and last gate that a segment's bar joins."""
+        before = self.dummies + sum(self.counts[:segment])
+        first = self.x + self.contact + before * self.pitch + self.length // 2
+        return first, first + (self.counts[segment] - 1) * self.pitch
 
-    def bar(self):
-        """The gate bar's met1."""
-        first, last = self.centres()
+    def bar(self, segment=0):
+        """A segment's gate bar, its met1."""
+        first, last = self.centres(segment)
         top = self.y + self.width + BAR_GAP
         return first - 165, top, last + 165, top + BAR_METAL
 
@@ -257,12 +267,14 @@ class Row:
         if self.dummies:
             x0, y0, x1, _ = self.inner_box()
             sketch.box(MET1, x0, y0, x1, y - 330)
-        first, last = self.centres()
         half_gate = self.length // 2
-        sketch.box(POLY, first - max(half_gate, 145), bar[1], last + max(half_gate, 145), bar[1] + BAR)
-        sketch.box(NPC, first - 185, bar[1] + 40, last + 185, bar[1] + 410)
-        sketch.box(LI, first - 165, bar[1], last + 165, bar[1] + BAR)
-        sketch.box(MET1, *bar)
+        for segment in range(len(self.segments)):
+            first, last = self.centres(segment)
+            sketch.box(POLY, first - max(half_gate, 145), bar[1], last + max(half_gate, 145),
+                       bar[1] + BAR)
+            sketch.box(NPC, first - 185, bar[1] + 40, last + 185, bar[1] + 410)
+            sketch.box(LI, first - 165, bar[1], last + 165, bar[1] + BAR)
+            sketch.box(MET1, *self.bar(segment))
 
     def drains_down(self, sketch, bottom):
         """Each drain on met2 from its finger down to a bus that starts at `bottom`."""
@@ -290,12 +302,11 @@ def mim(sketch, instance, x, y):
 # ONE HALF
 
 def half(cell, core, side, names, nets):
-    """One switch with its driver, coupling MIM and shunt stack, drawn outward from the axis."""
+    """One switch with its drivers, coupling MIMs and shunt stack, drawn outward from the axis."""
     sketch = Sketch(cell, side)
-    switch = Row(core.instance(names["switch"]), dummies=1)
-    lower = Row(core.instance(names["driver_n"]))
-    upper = Row(core.instance(names["driver_p"]))
-    coupling = core.instance(names["gate_mim"])
+    segments = names["segments"]
+    first, *rest = (core.instance(segment["switch"]) for segment in segments)
+    switch = Row(first, dummies=1, joined=tuple(rest))
     top_shunt, bottom_shunt = (core.instance(name) for name in names["shunt"])
 
     # SHUNT STACK
@@ -326,64 +337,114 @@ def half(cell, core, side, names, nets):
     ring(sketch, *switch.inner_box(), well_tap=False)
     rx0, ry0, rx1, ry1 = switch.ring_box()
     sketch.box(HVI, rx0 - HV, ry0 - HV, rx1 + HV, ry1 + HV)
-    bar = switch.bar()
-    sketch.stack(1, 3, *bar)
+    bars = [switch.bar(k) for k in range(len(segments))]
+    for bar in bars:
+        sketch.stack(1, 3, *bar)
 
     # GATE COUPLING
-    base = ry1 + 600
-    plate = mim(sketch, coupling, 1500, base)
-    sketch.box(MET3, plate[0] - PLATE, bar[1] - 100, plate[2] + PLATE, plate[3] + PLATE)
-    sketch.label(3, nets["gate"], (bar[0] + bar[2]) // 2, (bar[1] + ry1) // 2)
+    # The MIMs stand side by side, each rising from its own bar. Every capm clears the met3 of
+    # the other segments' bars and plates by the unrelated-met3 gap, so they start that far above
+    # the bars and that far apart.
+    base = max(ry1 + 600, bars[0][3] + 140 + PLATE_GAP)
+    left = 1500
+    plates = []
+    for bar, segment, net in zip(bars, segments, nets["segments"]):
+        plate = mim(sketch, core.instance(segment["gate_mim"]), left, base)
+        riser = (max(bar[0], plate[0] - PLATE), bar[1], min(bar[2], plate[2] + PLATE), base)
+        if riser[2] - riser[0] < 1000:
+            raise SystemExit(f"{segment['gate_mim']} stands too far out to reach its gate bar")
+        sketch.box(MET3, *riser)
+        sketch.box(MET3, plate[0] - PLATE, plate[1] - PLATE, plate[2] + PLATE, plate[3] + PLATE)
+        sketch.label(3, net["gate"], (riser[0] + riser[2]) // 2, (bar[1] + ry1) // 2)
+        plates.append(plate)
+        left = plate[2] + 140 + PLATE_GAP + PLATE
 
-    # LAST DRIVER
-    output = plate[3] + 140 + PLATE_GAP
-    lower.x = SPINE - 100 + RING + lower.to_tap
-    upper.x = lower.ring_box()[2] + 1500 + RING + upper.to_tap
-    # both gate bars at one height
-    top = output + BUS + 300 + RING + max(row.below + row.width for row in (lower, upper))
-    for row in (lower, upper):
-        row.y = top - row.width
-        row.draw(sketch)
-        row.drains_down(sketch, output)
-    ring(sketch, *lower.inner_box(), well_tap=False)
-    ring(sketch, *upper.inner_box(), well_tap=True)
-    wx0, wy0, wx1, wy1 = upper.ring_box()
-    sketch.box(NWELL, wx0 - WELL, wy0 - WELL, wx1 + WELL, wy1 + WELL)
-    x0, x1 = lower.drain_span()[0], upper.drain_span()[1]
-    sketch.stack(2, 4, x0, output, x1, output + BUS)
-    sketch.box(MET4, x0, plate[3] - 300, x1, output + BUS)
-    sketch.label(2, nets["driver"], (x0 + x1) // 2, output + BUS // 2)
+    # LAST DRIVERS
+    # Each stands over its own MIM. The first one's substrate ring meets the spine, and the
+    # others reach it through a met1 strap under the output buses.
+    output = max(plate[3] for plate in plates) + 140 + PLATE_GAP
+    drivers = []
+    for segment, plate in zip(segments, plates):
+        lower = Row(core.instance(segment["driver_n"]))
+        upper = Row(core.instance(segment["driver_p"]))
+        start = plate[0] if drivers else SPINE - 100
+        lower.x = start + RING + lower.to_tap
+        upper.x = lower.ring_box()[2] + 1500 + RING + upper.to_tap
+        if drivers and drivers[-1][1].ring_box()[2] + WELL + 1500 > lower.ring_box()[0]:
+            raise SystemExit(f"the driver of {segment['gate_mim']} runs into the one before it")
+        drivers.append((lower, upper))
+    # every gate bar at one height
+    top = output + BUS + 300 + RING + max(row.below + row.width for pair in drivers for row in pair)
 
-    # driver input
-    for row in (lower, upper):
-        sketch.stack(1, 2, *row.bar())
-    low_bar, high_bar = lower.bar(), upper.bar()
-    sketch.box(MET2, low_bar[2] - 500, low_bar[1], high_bar[0] + 500, low_bar[3])
-    sketch.label(2, nets["input"], (low_bar[2] + high_bar[0]) // 2, (low_bar[1] + low_bar[3]) // 2)
+    wells = []
+    for (lower, upper), plate, segment, net in zip(drivers, plates, segments, nets["segments"]):
+        for row in (lower, upper):
+            row.y = top - row.width
+            row.draw(sketch)
+            row.drains_down(sketch, output)
+        ring(sketch, *lower.inner_box(), well_tap=False)
+        ring(sketch, *upper.inner_box(), well_tap=True)
+        wx0, wy0, wx1, wy1 = upper.ring_box()
+        sketch.box(NWELL, wx0 - WELL, wy0 - WELL, wx1 + WELL, wy1 + WELL)
+        wells.append(upper.ring_box())
+        x0, x1 = lower.drain_span()[0], upper.drain_span()[1]
+        if x0 < plate[0] + 100 or x1 > plate[2] - 100:
+            raise SystemExit(f"the driver of {segment['gate_mim']} overhangs its top plate")
+        sketch.stack(2, 4, x0, output, x1, output + BUS)
+        sketch.box(MET4, x0, plate[3] - 300, x1, output + BUS)
+        sketch.label(2, net["driver"], (x0 + x1) // 2, output + BUS // 2)
 
-    return {"top": max(lower.ring_box()[3], upper.ring_box()[3]), "well": upper.ring_box(),
+        # driver input
+        for row in (lower, upper):
+            sketch.stack(1, 2, *row.bar())
+        low_bar, high_bar = lower.bar(), upper.bar()
+        sketch.box(MET2, low_bar[2] - 500, low_bar[1], high_bar[0] + 500, low_bar[3])
+        sketch.label(2, net["input"], (low_bar[2] + high_bar[0]) // 2, (low_bar[1] + low_bar[3]) // 2)
+
+        # substrate ring to the spine
+        sx0, sy0 = lower.ring_box()[:2]
+        if sx0 > SPINE:
+            sketch.box(MET1, SPINE - 100, output - 1300, sx0 + 1000, output - 300)
+            sketch.box(MET1, sx0, output - 1300, sx0 + 1000, sy0 + RING)
+
+    return {"top": max(row.ring_box()[3] for pair in drivers for row in pair), "wells": wells,
             "shunt": inner}
 
 
 # TOP
 
+# the active segment first, next to the axis
 HALVES = (
-    (-1, {"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp",
+    (-1, {"segments": ({"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp"},
+                       {"switch": "xswps", "driver_n": "xdpns", "driver_p": "xdpps",
+                        "gate_mim": "xccps"}),
           "shunt": ("xshp1", "xshp2")}),
-    (1, {"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn",
+    (1, {"segments": ({"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn"},
+                      {"switch": "xswns", "driver_n": "xdnns", "driver_p": "xdnps",
+                       "gate_mim": "xccns"}),
          "shunt": ("xshn1", "xshn2")}),
 )
 
 
 def nets_of(core, names):
     """Label texts, with ports spelled as in the .subckt line."""
-    switch = core.instance(names["switch"])
-    top = core.instance(names["shunt"][0])
-    driver = core.instance(names["driver_n"])
-    nets = {"drain": switch.nodes[0], "gate": switch.nodes[1], "ground": switch.nodes[2],
-            "middle": top.nodes[1], "driver": driver.nodes[0], "input": driver.nodes[1],
-            "supply": core.instance(names["driver_p"]).nodes[2]}
-    return {key: net.upper() if net in core.ports else net for key, net in nets.items()}
+
+    def spelled(net):
+        return net.upper() if net in core.ports else net
+
+    first = names["segments"][0]
+    switch = core.instance(first["switch"])
+    nets = {"drain": switch.nodes[0], "ground": switch.nodes[2],
+            "middle": core.instance(names["shunt"][0]).nodes[1],
+            "supply": core.instance(first["driver_p"]).nodes[2]}
+    nets = {key: spelled(net) for key, net in nets.items()}
+    nets["segments"] = []
+    for segment in names["segments"]:
+        driver = core.instance(segment["driver_n"])
+        nets["segments"].append({"gate": spelled(core.instance(segment["switch"]).nodes[1]),
+                                 "driver": spelled(driver.nodes[0]),
+                                 "input": spelled(driver.nodes[1])})
+    return nets
 
 
 def draw(folder=CELLS):
@@ -405,9 +466,10 @@ def draw(folder=CELLS):
     # VDD STRAP
     strap = top + 600
     for side, h in zip((-1, 1), halves):
-        x0, _, x1, y1 = h["well"]
-        Sketch(cell, side).box(MET1, x0, y1 - RING, x1, strap + 1000)
-    left, right = -halves[0]["well"][2], halves[1]["well"][2]
+        for x0, _, x1, y1 in h["wells"]:
+            Sketch(cell, side).box(MET1, x0, y1 - RING, x1, strap + 1000)
+    left = -max(well[2] for well in halves[0]["wells"])
+    right = max(well[2] for well in halves[1]["wells"])
     axis.box(MET1, left, strap, right, strap + 1000)
     axis.label(1, nets[0]["supply"], 0, strap + 500)
     return library
