@@ -2,7 +2,7 @@ balun bench: drain impedance and insertion loss at f0, differential drive
 .include ../cells/balun.spice
 
 vdd vdd 0 {vdd}
-xbal dp dn vdd out 0 balun
+xbal dp dn vdd out 0 0 balun
 rload out 0 50
 
 * DIFFERENTIAL DRIVE

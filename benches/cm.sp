@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 vin in 0 {vdd}
 rgp vbp 0 4k
 rgn vbn 0 4k
-xsw in in vbp vbn dp dn vdd 0 swcore
-xbal dp dn vdd out 0 balun
+xsw in in in in vbp vbn vbp vbn dp dn vdd 0 swcore
+xbal dp dn vdd out 0 0 balun
 rload out 0 50
 
 * COMMON-MODE DRIVE

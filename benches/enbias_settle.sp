@@ -17,17 +17,23 @@ vstep STEP 0 pulse({vdd} 0 {ten} 200p 200p 1 2)
 xdrvp EN STEP VDRV VDRV sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdrvn EN STEP 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut EN ENA ENB VBP VBN VDD 0 enbias
+xdut EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias
 
 * LOADS
-* Header and footer gates of inbuf and predrv
+* Header and footer gates of inbuf and predrv, and the switched segment's controls
 cena ENA 0 150f
 cenb ENB 0 150f
-* Each switch gate: the switch, and the coupling capacitor with its far side at a rail
-xswp DRAIN VBP 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
-xcp VBP 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xswn DRAIN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
-xcn VBN 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+cseg SEGB 0 400f
+csega SEGA 0 3.4p
+* Each switch gate: the switch segment, and its coupling capacitor with the far side at a rail
+xswp DRAIN VBP 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 nf=11 ad=15 as=15 pd=11 ps=11
+xcp VBP 0 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xswn DRAIN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 nf=11 ad=15 as=15 pd=11 ps=11
+xcn VBN 0 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xswps DRAIN VBPS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=32.5 as=32.5 pd=18 ps=18
+xcps VBPS 0 sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xswns DRAIN VBNS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=32.5 as=32.5 pd=18 ps=18
+xcns VBNS 0 sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 
 .control
 set num_threads=1

@@ -15,7 +15,11 @@ venin enin 0 pulse({vdd} 0 2n 200p 200p 1 2)
 xenp en enin vden vden sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn en enin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut rfin en rfout vdd 0 hunt_switch
+* LP, static: 0 for the high setting, 1 for the lower
+.param lp=0
+vlp lp 0 {lp*vdd}
+
+xdut rfin en lp rfout vdd 0 hunt_switch
 rload rfout 0 50
 
 .control

@@ -8,7 +8,7 @@ model balun bench: open-circuit impedance matrix of the balun at the carrier's h
 .csparam harmonics={harmonics}
 .csparam f0={f0}
 vdd vdd 0 {vdd}
-xbal dp dn vdd out 0 balun
+xbal dp dn vdd out 0 0 balun
 i1 0 dp dc 0 ac 0
 i2 0 dn dc 0 ac 0
 i3 0 out dc 0 ac 0

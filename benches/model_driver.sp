@@ -24,15 +24,19 @@ venin enin 0 0
 xenp en enin vden vden sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn en enin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xen en ena enb vbp vbn vdd 0 enbias
+* LP, static: 0 for the high setting, 1 for the lower
+.param lp=0
+vlp lp 0 {lp*vdd}
+
+xen en lp ena enb sega segb vbp vbn vbps vbns vdd 0 enbias
 xin rfin buf ena enb vdd 0 inbuf
-xpd buf_in inp_out inn_out ena enb vdd 0 predrv
-xwire buf buf_in inp_out inp inn_out inn 0 routes
-xsw inp inn vbp vbn dp dn vdd 0 swcore
+xpd buf_in inp_out inn_out inps_out inns_out ena enb segb vdd 0 predrv
+xwire buf buf_in inp_out inp inn_out inn inps_out inps inns_out inns 0 routes
+xsw inp inn inps inns vbp vbn vbps vbns dp dn vdd 0 swcore
 vdp dp 0 0
 vdn dn 0 0
 
-.ic v(xsw.gp)={vdd/2} v(xsw.gn)={vdd/2}
+.ic v(xsw.gp)={vdd/2} v(xsw.gn)={vdd/2} v(xsw.gps)={(1-lp)*vdd/2} v(xsw.gns)={(1-lp)*vdd/2}
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vgp vbp 0 0
 vgn vbn 0 0
 vdp dp 0 0 ac 1
 vdn dn 0 0
-xsw in in vbp vbn dp dn vdd 0 swcore
+xsw in in in in vbp vbn vbp vbn dp dn vdd 0 swcore
 
 * SHUNT STACK ALONE
 vsh sh 0 0 ac 1

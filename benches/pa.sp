@@ -18,17 +18,21 @@ venin enin 0 0
 xenp en enin vden vden sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn en enin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut rfin en rfout vdd 0 hunt_switch
+* LP, static: 0 for the high setting, 1 for the lower
+.param lp=0
+vlp lp 0 {lp*vdd}
+
+xdut rfin en lp rfout vdd 0 hunt_switch
 rload rfout 0 50
 
 * Driver outputs held at mid-rail while the operating point is found, so each coupling MIM
 * starts at its settled charge, VBG - VDD/2.
-.ic v(xdut.xsw.gp)={vdd/2} v(xdut.xsw.gn)={vdd/2}
+.ic v(xdut.xsw.gp)={vdd/2} v(xdut.xsw.gn)={vdd/2} v(xdut.xsw.gps)={(1-lp)*vdd/2} v(xdut.xsw.gns)={(1-lp)*vdd/2}
 
 .control
 set num_threads=1
 option rshunt=1e12
 tran 1p $&tstop 0 5p
-wrdata pa.dat v(rfout) v(emf) v(rfin) v(vdd) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.vbp) v(xdut.vbn) v(xdut.inp) v(xdut.inn)
+wrdata pa.dat v(rfout) v(emf) v(rfin) v(vdd) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.vbp) v(xdut.vbn) v(xdut.inp) v(xdut.inn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
 .endc
 .end

@@ -20,22 +20,30 @@ xdrvn EN STEP 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * BLOCKS
 vrf EMF 0 0
 rsource EMF RFIN 50
-xbias EN ENA ENB VBP VBN VDD 0 enbias
+xbias EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias
 xdut RFIN OUT ENA ENB VDD 0 inbuf
 cw_out OUT 0 5f  $ wire load estimate
-xload OUT INP INN ENA ENB VDD 0 predrv
+xload OUT INP INN INPS INNS ENA ENB SEGB VDD 0 predrv
 
 * SWCORE AS LOAD
 * The devices of swcore on the predrv outputs and the switch gates, without the shunt MIMs on
 * the held drains. The core is written out so that the bench stays on schematics alone.
-xdpn GP INP 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
-xdpp GP INP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=115 l=0.15 nf=20 ad=16.675 as=18.3425 pd=63.3 ps=69.63
-xdnn GN INN 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
-xdnp GN INN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=115 l=0.15 nf=20 ad=16.675 as=18.3425 pd=63.3 ps=69.63
-xccp GP VBP sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xccn GN VBN sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xswp DRAIN VBP 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=36 ad=45 as=47.5 pd=18 ps=29
-xswn DRAIN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.5 nf=36 ad=45 as=47.5 pd=18 ps=29
+xdpn GP INP 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xdpp GP INP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=34.5 l=0.15 nf=6 ad=5.0025 as=6.67 pd=36.24 ps=48.32
+xdnn GN INN 0 0 sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xdnp GN INN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=34.5 l=0.15 nf=6 ad=5.0025 as=6.67 pd=36.24 ps=48.32
+xdpns GPS INPS 0 0 sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xdpps GPS INPS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=80.5 l=0.15 nf=14 ad=11.6725 as=13.34 pd=84.56 ps=96.64
+xdnns GNS INNS 0 0 sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xdnps GNS INNS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=80.5 l=0.15 nf=14 ad=11.6725 as=13.34 pd=84.56 ps=96.64
+xccp GP VBP sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xccn GN VBN sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xccps GPS VBPS sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xccns GNS VBNS sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xswp DRAIN VBP 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 nf=11 ad=15 as=15 pd=11 ps=11
+xswn DRAIN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 nf=11 ad=15 as=15 pd=11 ps=11
+xswps DRAIN VBPS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=32.5 as=32.5 pd=18 ps=18
+xswns DRAIN VBNS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=32.5 as=32.5 pd=18 ps=18
 
 .control
 set num_threads=1

@@ -16,13 +16,17 @@ venin enin 0 pulse({vdd} 0 20n 200p 200p 1 2)
 xenp en enin vden vden sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn en enin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut rfin en rfout vdd 0 hunt_switch
+* LP, static: 0 for the high setting, 1 for the lower
+.param lp=0
+vlp lp 0 {lp*vdd}
+
+xdut rfin en lp rfout vdd 0 hunt_switch
 rload rfout 0 50
 
 .control
 set num_threads=1
 option rshunt=1e12
 tran 1p 200n 0 5p
-wrdata wake.dat v(rfout) v(en) v(xdut.vbp) v(xdut.vbn) v(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn)
+wrdata wake.dat v(rfout) v(en) v(xdut.vbp) v(xdut.vbn) v(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt enbias EN ENA ENB VBP VBN VDD VSS
+.subckt enbias EN LP ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD VSS
 
 * ENABLE BUFFERS
 xinv1p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ ENB edges under 1 ns into 150 fF plus the clamps at slow_cold
@@ -8,21 +8,49 @@ xinv2n ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 cw_enb ENB VSS 10f  $ wire load estimate
 cw_ena ENA VSS 10f  $ wire load estimate
 
+* SETTING
+* SEGA is high while the switched segment runs: EN high and LP low. A NOR of ENB and LP, so
+* LP is ignored in power-down and needs no sequencing; both gates are static.
+xnorp1 segm LP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ hvt: off in the lower setting, where a plain pfet_01v8 leaks at fast_hot
+xnorp2 segn ENB segm VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorn1 segn LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width: it only drives the buffers
+xnorn2 segn ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsegbp SEGB segn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ SEGB drives the header and clamps of the switched segment, about 0.4 pF
+xsegbn SEGB segn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegap SEGA SEGB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45  $ the return switch gate is about 3.4 pF: edges of a few ns, far inside the 200 ns of a setting change
+xsegan SEGA SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+cw_segb SEGB VSS 10f  $ wire load estimate
+cw_sega SEGA VSS 20f  $ wire load estimate
+
 * GATE BIAS DIVIDER
 xswitch TOP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 0.13 V drop at tt; hvt keeps its power-down leakage under 1 nA
 xrdiv TOP VBG VSS sky130_fd_pr__res_high_po w=1 l=5.3  $ 2.1 kohm: about 175 uA at tt, and a VBG source resistance of about 0.6 kohm
 xreplica VBG VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ same L as the switch; at 175 uA its VGS is the switch threshold plus 0.5 V at tt, where 0.35 V cost 1.4 points of PAE at tt and 2.2 at slow_hot with passives low
 cw_vbg VBG VSS 5f  $ wire load estimate
 
+* SWITCHED SEGMENT BIAS
+* VBGS follows VBG while the switched segment runs and is clamped to VSS otherwise.
+xvbgs VBGS SEGB VBG VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries no DC current; 1.3 V of VGS at tt
+xclvbgs VBGS SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
+cw_vbgs VBGS VSS 5f  $ wire load estimate
+
 * GATE RESISTORS
-xrgp VBG VBP VSS sky130_fd_pr__res_high_po w=1 l=11  $ 4 kohm each, about 11 ns with the 2.5 pF coupling capacitor and the switch gate
-xrgn VBG VBN VSS sky130_fd_pr__res_high_po w=1 l=11
+* 4 kohm a switch half in all, split inversely to the segments, so both segments keep the
+* 11 ns of 4 kohm with the 2.5 pF coupling capacitor and the switch gate.
+xrgp VBG VBP VSS sky130_fd_pr__res_high_po w=1 l=35.5  $ 13 kohm for the active segment
+xrgn VBG VBN VSS sky130_fd_pr__res_high_po w=1 l=35.5
+xrgps VBGS VBPS VSS sky130_fd_pr__res_high_po w=1 l=15.8  $ 5.8 kohm for the switched segment
+xrgns VBGS VBNS VSS sky130_fd_pr__res_high_po w=1 l=15.8
 cw_vbp VBP VSS 5f  $ wire load estimate
 cw_vbn VBN VSS 5f  $ wire load estimate
+cw_vbps VBPS VSS 5f  $ wire load estimate
+cw_vbns VBNS VSS 5f  $ wire load estimate
 
 * POWER-DOWN CLAMPS
 * Thick-oxide devices, because the switch gates swing from below VSS to 2.3 V at mode changes.
 xclampp VBP ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes a gate from 90% to 10% in 20 ns at slow_cold
 xclampn VBN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclampg VBG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampps VBPS SEGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ also in the lower setting
+xclampns VBNS SEGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends enbias

@@ -50,7 +50,7 @@ class Parameters:
     winding: str = "rdl"  # or "met45", met4 strapped to met5
     mim_side: float = 18.0  # um, tuning MIM, about 0.66 pF; sets about 65 + j103 ohm at each drain
     swcore_offset: float = 50.0  # um, from the coil's outer edge down to the top of swcore
-    ground_length: float = 40.0  # um, ground return from the secondary's cold end to its VSS landing
+    ground_length: float = 40.0  # um, ground return from the secondary's cold end to the return switch
 
 
 DEFAULT = Parameters()
@@ -349,12 +349,12 @@ def geometry(parameters=DEFAULT):
         second.to(cold_x, lead_y, wind, node="cold")
 
     # GROUND RETURN
-    # Straight on from the cold end to a VSS landing there. The secondary's current returns
-    # through the ground pad beside RFOUT, so a route round the coil to swcore's spine only adds
-    # loss and couples to one primary half.
-    vss_y = snap(lead_y + p.ground_length)
+    # Straight on from the cold end to the return switch's landing (RET) there. The secondary's
+    # current returns through the ground pad beside RFOUT, so a route round the coil to swcore's
+    # spine only adds loss and couples to one primary half.
+    ret_y = snap(lead_y + p.ground_length)
     ground = Chain("ground", "g", "cold", cold_x, lead_y, wind)
-    ground.to(cold_x, vss_y, width=ws, node="vss")
+    ground.to(cold_x, ret_y, width=ws, node="ret")
 
     chains = (half_a, half_b, second, ground, tap, supply)
     segments = [segment for chain in chains for segment in chain.segments(w)]
@@ -375,8 +375,8 @@ def geometry(parameters=DEFAULT):
     vias += stack("tap", 0.0, tap_y, wind, tap_layers, PORT_SIDE)
     vias += stack("out", out_x, lead_y, wind, ("met4",), PORT_SIDE)
     vias += stack("cold", cold_x, lead_y, wind, ("met3",), PORT_SIDE)
-    vias += stack("vss", cold_x, vss_y, wind, ("met3",), PORT_SIDE)
+    vias += stack("ret", cold_x, ret_y, wind, ("met3",), PORT_SIDE)
 
-    ports = {"DP": "dp", "DN": "dn", "CT": "ct", "OUT": "out", "VSS": "vss"}
+    ports = {"DP": "dp", "DN": "dn", "CT": "ct", "OUT": "out", "RET": "ret"}
     capacitors = (("tune", "out", "cold", p.mim_side, p.mim_side),)
     return Geometry(tuple(segments), tuple(vias), ports, capacitors)

@@ -13,7 +13,7 @@ from hunt_switch.inductance import (KIT_RESISTOR, SUBSTRATE, VIA_PARAMETER, Indu
                                     section_matrix, split_sections, via_owner)
 
 COMMAND = "python3 -m hunt_switch.balun_netlist --out cells/balun.spice"
-PORTS = ("DP", "DN", "CT", "OUT", "VSS")
+PORTS = ("DP", "DN", "CT", "OUT", "RET", "VSS")  # VSS is the substrate, not a drawn port
 SECTIONS = {"primary_a": 3, "primary_b": 3, "tap": 1, "secondary": 3, "supply": 1, "ground": 1}
 TITLES = {"primary_a": "PRIMARY, DP HALF", "primary_b": "PRIMARY, DN HALF", "tap": "CENTER TAP",
           "secondary": "SECONDARY", "supply": "SUPPLY FEED", "ground": "GROUND RETURN"}
@@ -110,9 +110,9 @@ def resistor_chain(geometry, section, factors, owner, names):
 
 
 def netlist(geometry, sections=None, command=COMMAND):
-    """Text of the SPICE subcircuit balun DP DN CT OUT VSS for a drawn geometry."""
+    """Text of the SPICE subcircuit balun DP DN CT OUT RET VSS for a drawn geometry."""
     check_geometry(geometry)
-    for port in PORTS:
+    for port in PORTS[:-1]:
         if port not in geometry.ports:
             raise InductanceError(f"the geometry has no port {port}")
     sections = split_sections(geometry, sections or SECTIONS)

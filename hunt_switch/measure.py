@@ -34,10 +34,13 @@ ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
 # the gate's mean, so the gate's mean less this stands for the threshold.
 VBG_ABOVE_VTH = DESIGN["enbias"]["vbg_above_vth"]
 
+SEGMENT_COLUMNS = ["gps", "gns", "vbps", "vbns", "out"]
 PA_COLUMNS = ["rfout", "emf", "rfin", "vdd", "idd", "dp", "dn", "shp", "shn",
-              "gp", "gn", "vbp", "vbn", "inp", "inn"]
-WAKE_COLUMNS = ["rfout", "en", "vbp", "vbn", "vdd", "dp", "dn", "shp", "shn", "gp", "gn"]
-RFGAP_COLUMNS = ["rfout", "emf", "vbp", "vbn", "dp", "dn", "shp", "shn", "gp", "gn"]
+              "gp", "gn", "vbp", "vbn", "inp", "inn"] + SEGMENT_COLUMNS
+WAKE_COLUMNS = ["rfout", "en", "vbp", "vbn", "vdd", "dp", "dn", "shp", "shn", "gp", "gn"] + SEGMENT_COLUMNS
+RFGAP_COLUMNS = ["rfout", "emf", "vbp", "vbn", "dp", "dn", "shp", "shn", "gp", "gn"] + SEGMENT_COLUMNS
+CHANGE_COLUMNS = ["rfout", "lp", "vdd", "vbp", "vbn", "vbps", "vbns", "dp", "dn", "shp", "shn",
+                  "gp", "gn", "gps", "gns", "out", "ret"]
 IDLE_COLUMNS = ["rfout", "vdd", "idd"]
 
 
@@ -181,7 +184,8 @@ def window_figures(t, w, t0, t1):
 def mim_peak(w, mask):
     """Largest voltage across any MIM of the core and balun."""
     pairs = [("dp", "shp"), ("shp", None), ("dn", "shn"), ("shn", None),
-             ("gp", "vbp"), ("gn", "vbn"), ("rfout", None)]
+             ("gp", "vbp"), ("gn", "vbn"), ("gps", "vbps"), ("gns", "vbns"),
+             ("out", "rfout"), ("rfout", None)]
     peak = 0.0
     for top, bottom in pairs:
         across = w[top] - (w[bottom] if bottom else 0.0)
@@ -238,14 +242,15 @@ def cycle_power(t, y, t0, t1, f0=F0):
     return starts, power
 
 
-def recovery(t, y, t_start, f0=F0):
+def recovery(t, y, t_start, f0=F0, t_end=None):
     """Time from t_start to the first cycle after which every cycle's fundamental power stays
     within 1 dB of the final power, and that final power.
 
-    The final power is that of the last 10 cycles, which must agree with the 10 before them.
+    The final power is that of the last 10 cycles before t_end (the end of the record unless
+    given), which must agree with the 10 before them.
     """
     period = 1.0 / f0
-    t_end = t[-1] - 1e-15
+    t_end = t[-1] - 1e-15 if t_end is None else t_end
     last = (t_end - WINDOW_CYCLES * period, t_end)
     before = (last[0] - WINDOW_CYCLES * period, last[0])
     if t_start > before[0]:
@@ -263,8 +268,9 @@ def recovery(t, y, t_start, f0=F0):
 
 
 def gate_extremes(w, mask):
-    low = min(np.min(w["vbp"][mask]), np.min(w["vbn"][mask]))
-    high = max(np.max(w["vbp"][mask]), np.max(w["vbn"][mask]))
+    gates = ("vbp", "vbn", "vbps", "vbns")
+    low = min(np.min(w[gate][mask]) for gate in gates)
+    high = max(np.max(w[gate][mask]) for gate in gates)
     return float(low), float(high)
 
 
@@ -343,8 +349,36 @@ def idle(t, w, span_cycles=100, f0=F0):
             "idd_ma": 1e3 * average(t, -w["idd"], t0, t_end, f0)}
 
 
+def change(t, w, f0=F0):
+    """LP rises once and falls once with EN high and the carrier on."""
+    vmid = 0.5 * float(np.median(w["vdd"]))
+    rises = crossings(t, w["lp"], vmid, True)
+    falls = crossings(t, w["lp"], vmid, False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"LP rises {len(rises)} and falls {len(falls)} times, "
+                           f"expected once each, rising first")
+    t_low, t_high = rises[0], falls[0]
+    to_low, p_low = recovery(t, w["rfout"], t_low, f0, t_end=t_high)
+    to_high, p_high = recovery(t, w["rfout"], t_high, f0)
+    after = t >= t_low
+    vg_min, vg_max = gate_extremes(w, after)
+    return {
+        "to_low_ns": 1e9 * to_low,
+        "to_high_ns": 1e9 * to_high,
+        "change_ns": 1e9 * max(to_low, to_high),
+        "pout_low_dbm": dbm(p_low),
+        "pout_high_dbm": dbm(p_high),
+        "vg_min_v": vg_min,
+        "vg_max_v": vg_max,
+        "vd_max_v": float(max(np.max(w["dp"][after]), np.max(w["dn"][after]))),
+        "ret_min_v": float(np.min(w["ret"][after])),
+        "ret_max_v": float(np.max(w["ret"][after])),
+        "mim_peak_v": mim_peak(w, after),
+    }
+
+
 BENCHES = {"pa": (PA_COLUMNS, pa), "wake": (WAKE_COLUMNS, wake), "rfgap": (RFGAP_COLUMNS, rfgap),
-           "idle": (IDLE_COLUMNS, idle)}
+           "idle": (IDLE_COLUMNS, idle), "change": (CHANGE_COLUMNS, change)}
 
 
 def main(argv=None):

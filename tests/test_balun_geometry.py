@@ -41,7 +41,7 @@ def test_every_winding_is_one_path_between_its_ports(winding, place):
     shape = geometry(dataclasses.replace(parameters(winding), secondary_place=place))
     paths = check_geometry(shape)
     assert set(paths) == {"primary_a", "primary_b", "tap", "secondary", "supply", "ground"}
-    assert set(shape.ports) == {"DP", "DN", "CT", "OUT", "VSS"}
+    assert set(shape.ports) == {"DP", "DN", "CT", "OUT", "RET"}
 
     def ends(name):
         order = paths[name]
@@ -50,7 +50,7 @@ def test_every_winding_is_one_path_between_its_ports(winding, place):
     assert ends("primary_a") == ("dp", "tap")
     assert ends("primary_b") == ("tap", "dn")
     assert ends("secondary") == ("out", "cold")
-    assert ends("ground") == ("cold", "vss")
+    assert ends("ground") == ("cold", "ret")
     assert ends("tap")[0] == "tap" and ends("supply")[1] == "ct"
 
 
@@ -164,7 +164,7 @@ def test_layout_labels_every_port_on_metal_and_stays_on_grid(winding):
     library = load_layout().draw(parameters(winding))
     cell = next(cell for cell in library.cells if cell.name == "balun")
     labels = {label.text: label.layer for label in cell.labels}
-    assert set(labels) == {"DP", "DN", "CT", "OUT", "VSS"}
+    assert set(labels) == {"DP", "DN", "CT", "OUT", "RET"}
     assert all(layer in (69, 70, 71, 72) for layer in labels.values())
     assert labels["DP"] == labels["DN"] == 69
     for polygon in cell.polygons:

@@ -50,7 +50,8 @@ def test_no_committed_file_names_the_kit_folder():
 
 # LOADS OF THE LOOP AND START-UP BENCHES
 
-SWCORE_DEVICES = ("xdpn", "xdpp", "xdnn", "xdnp", "xccp", "xccn", "xswp", "xswn")
+SWCORE_DEVICES = ("xdpn", "xdpp", "xdnn", "xdnp", "xccp", "xccn", "xswp", "xswn",
+                  "xdpns", "xdpps", "xdnns", "xdnps", "xccps", "xccns", "xswps", "xswns")
 
 
 @pytest.mark.parametrize("deck", ["loop.sp", "startup.sp"])
@@ -68,6 +69,6 @@ def test_bench_loads_are_the_devices_of_swcore(deck, tmp_path):
 @pytest.mark.parametrize("deck", ["loop.sp", "startup.sp"])
 def test_bench_holds_the_real_next_stage_and_no_enable_capacitor(deck):
     text = (ROOT / "benches" / deck).read_text()
-    assert re.search(r"^xload OUT INP INN ENA ENB VDD 0 predrv$", text, re.MULTILINE)
-    assert re.search(r"^xbias EN ENA ENB VBP VBN VDD 0 enbias$", text, re.MULTILINE)
+    assert re.search(r"^xload OUT INP INN INPS INNS ENA ENB SEGB VDD 0 predrv$", text, re.MULTILINE)
+    assert re.search(r"^xbias EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias$", text, re.MULTILINE)
     assert not re.search(r"^c\w* EN[AB] ", text, re.MULTILINE | re.IGNORECASE)

@@ -130,11 +130,11 @@ def small_balun():
         segment("s1", "secondary", "s1", "s2", (-85, -85), (-85, 85), ("met3",)),
         segment("s2", "secondary", "s2", "s3", (-85, 85), (85, 85), ("met3",)),
         segment("s3", "secondary", "s3", "s4", (85, 85), (85, -85), ("met3",)),
-        segment("s4", "secondary", "s4", "vss", (85, -85), (10, -85), ("met3",)),
+        segment("s4", "secondary", "s4", "ret", (85, -85), (10, -85), ("met3",)),
     )
     return Geometry(segments, vias=(Via("v0", "pa0", -100, -100, "met4", "met5", 16),),
-                    ports={"DP": "dp", "DN": "dn", "CT": "ct", "OUT": "out", "VSS": "vss"},
-                    capacitors=(("tune", "out", "vss", 20.0, 20.0),))
+                    ports={"DP": "dp", "DN": "dn", "CT": "ct", "OUT": "out", "RET": "ret"},
+                    capacitors=(("tune", "out", "ret", 20.0, 20.0),))
 
 
 # STRAIGHT BARS
@@ -237,7 +237,7 @@ def test_netlist_of_a_small_balun():
     text = netlist(small_balun())
     lines = text.splitlines()
     assert "generated" in lines[0] and "--out" in lines[0]
-    assert ".subckt balun DP DN CT OUT VSS" in lines
+    assert ".subckt balun DP DN CT OUT RET VSS" in lines
     inductors = [line for line in lines if line.startswith("l")]
     couplings = [line for line in lines if line.startswith("k")]
     assert len(inductors) == 10
@@ -245,7 +245,7 @@ def test_netlist_of_a_small_balun():
     assert all(abs(float(line.split()[3])) < 1 for line in couplings)
     assert "rpa2_1met5 pa2__l pa1 sky130_fd_pr__res_generic_m5 w=10 l=200.216" in lines  # um, as the kit scales
     assert any(line.startswith("rv") and "{rcvia4/16}" in line and "16 cuts" in line for line in lines)
-    assert "xtune OUT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20" in lines
+    assert "xtune OUT RET sky130_fd_pr__cap_mim_m3_1 w=20 l=20" in lines
 
 
 @pytest.mark.parametrize("corner, level, rescap, temp", [("tt", "nom", "typical__cap_typical", 27),
@@ -266,7 +266,7 @@ def test_netlist_resistance_and_inductance_in_ngspice(tmp_path, corner, level, r
 .include {kit}/continuous/models_resistors.spice
 .include {kit}/rescap/res_{rescap}.spice
 .include balun.spice
-x1 dp dn ct out 0 balun
+x1 dp dn ct out 0 0 balun
 idm 0 dp dc 1 ac 1
 rdn dn 0 1e-6
 rct ct 0 1e9

@@ -22,6 +22,12 @@ def square(t, delay=0.0, duty=0.5, high=1.8):
     return np.where(phase < duty, high, 0.0)
 
 
+def with_segments(w, gate):
+    """The switched segment's nets: its drivers follow the active ones, its gates sit at gate."""
+    w.update({"gps": w["gp"], "gns": w["gn"], "vbps": gate, "vbns": gate, "out": w["rfout"]})
+    return w
+
+
 def pa_waves(t, swap_drains=False):
     w = {
         "rfout": 1.0 * np.cos(W0 * t) + 0.01 * np.cos(2 * W0 * t + 0.3) + 0.05 * np.sin(3 * W0 * t),
@@ -42,7 +48,7 @@ def pa_waves(t, swap_drains=False):
     }
     if swap_drains:
         w["dp"], w["dn"] = w["dn"], w["dp"]
-    return w
+    return with_segments(w, w["vbp"])
 
 
 def write(path, t, waves, names):
@@ -170,14 +176,14 @@ def test_pa_refuses_an_unsettled_run():
 
 def wake_waves(t, t_en, t_on):
     vdd = np.full_like(t, 1.8)
-    return {
+    return with_segments({
         "rfout": np.where(t > t_on, 1.0, 0.01) * np.cos(W0 * t),
         "en": np.where(t > t_en, 1.8, 0.0),
         "vbp": np.where(t > t_en, 1.3, -0.2),
         "vbn": np.where(t > t_en, 2.2, 0.0),
         "vdd": vdd, "dp": vdd, "dn": vdd, "shp": vdd / 2, "shn": vdd / 2,
         "gp": vdd, "gn": vdd,
-    }
+    }, np.where(t > t_en, 1.3, 0.0))
 
 
 def test_wake_known_delay():
@@ -210,13 +216,13 @@ def rfgap_waves(t, t_stop, t_back, t_on):
     carrier = (t < t_stop) | (t >= t_back)
     level = np.where(t >= t_on, 1.0, np.sqrt(0.1))
     vdd = np.full_like(t, 1.8)
-    return {
+    return with_segments({
         "rfout": np.where(carrier, level, 0.0) * np.cos(W0 * t),
         "emf": np.where(carrier, 0.5, 0.0) * np.sign(np.cos(W0 * t)),
         "vbp": np.where(t >= t_back, 2.6, 1.2),
         "vbn": np.where(t >= t_back, -0.3, 1.2),
         "dp": vdd, "dn": vdd, "shp": vdd / 2, "shn": vdd / 2, "gp": vdd, "gn": vdd,
-    }
+    }, np.full_like(t, 1.2))
 
 
 def test_rfgap_known_delay():
@@ -490,3 +496,55 @@ def test_main_refuses_time_columns_of_different_runs(tmp_path, capsys):
     np.savetxt(tmp_path / "pa.dat", np.column_stack(columns))
     assert measure.main(["pa", "--dir", str(tmp_path)]) == 1
     assert "time columns differ" in capsys.readouterr().err
+
+
+# SETTING CHANGE
+
+def change_waves(t, t_low, t_high, low_on, high_on):
+    """LP high from t_low to t_high; the output reaches the lower level low_on after t_low and
+    the higher level high_on after t_high, 6 dB apart, with an overshoot before each."""
+    vdd = np.full_like(t, 1.8)
+    level = np.where(t < t_low, 1.0, np.where(t < t_low + low_on, 0.3, 0.5))
+    level = np.where(t < t_high, level, np.where(t < t_high + high_on, 2.0, 1.0))
+    gate = np.where((t >= t_low) & (t < t_high), 0.0, 1.2)
+    return {
+        "rfout": level * np.cos(W0 * t), "lp": np.where((t >= t_low) & (t < t_high), 1.8, 0.0),
+        "vdd": vdd, "vbp": np.full_like(t, 1.2), "vbn": np.full_like(t, 1.2),
+        "vbps": gate, "vbns": gate, "dp": vdd, "dn": vdd, "shp": vdd / 2, "shn": vdd / 2,
+        "gp": vdd, "gn": vdd, "gps": vdd, "gns": vdd, "out": level * np.cos(W0 * t),
+        "ret": np.where((t >= t_low) & (t < t_high), 1.8, 0.0),
+    }
+
+
+def test_change_known_delays():
+    t = timebase(cycles=660, points=64)
+    fig = measure.change(t, change_waves(t, 70e-9, 170e-9, 10e-9, 25e-9))
+    assert fig["to_low_ns"] == pytest.approx(10.0, abs=0.5)
+    assert fig["to_high_ns"] == pytest.approx(25.0, abs=0.5)
+    assert fig["change_ns"] == pytest.approx(25.0, abs=0.5)
+    assert fig["pout_low_dbm"] == pytest.approx(10.0 + 20 * np.log10(0.5), abs=0.01)
+    assert fig["pout_high_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert fig["ret_max_v"] == pytest.approx(1.8)
+
+
+def test_change_gate_extremes_take_the_switched_segment():
+    t = timebase(cycles=660, points=64)
+    fig = measure.change(t, change_waves(t, 70e-9, 170e-9, 10e-9, 25e-9))
+    assert fig["vg_min_v"] == pytest.approx(0.0)
+    assert fig["vg_max_v"] == pytest.approx(1.2)
+
+
+def test_change_needs_one_rise_and_one_fall():
+    t = timebase(cycles=660, points=64)
+    w = change_waves(t, 70e-9, 170e-9, 10e-9, 25e-9)
+    w["lp"] = 1.8 - w["lp"]
+    with pytest.raises(MeasureError, match="rising first"):
+        measure.change(t, w)
+
+
+def test_change_refuses_a_lower_setting_still_moving():
+    t = timebase(cycles=660, points=64)
+    w = change_waves(t, 70e-9, 170e-9, 10e-9, 25e-9)
+    w["rfout"] = np.where((t > 166e-9) & (t < 170e-9), 2.0, 1.0) * w["rfout"]
+    with pytest.raises(MeasureError, match="still moving"):
+        measure.change(t, w)

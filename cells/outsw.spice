@@ -1,0 +1,24 @@
+* Output switch: the secondary's ground return switch and RFOUT's DC block.
+.subckt outsw OUT RET RFOUT SEGA SEGB VSS
+
+* RETURN SWITCH
+* On in the high setting, where it grounds the secondary's cold end. Off in the lower setting,
+* where its drain junction, about 0.75 pF at tt, sits in series with the secondary and raises
+* the load that each drain sees from about 230 to 470 ohm in parallel. 2000 um is 2.0 ohm at tt
+* and 3.1 ohm at slow_hot in series with the 50 ohm load in the high setting; a wider switch
+* adds junction capacitance and undoes the change. Fingers of 10 um.
+xret RET SEGA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=500 as=505 pd=100 ps=121
+
+* RETURN BIAS
+* The off switch's drain would swing about 1.4 V below VSS, so in the lower setting RET is held
+* at VDD through SEGB. In the high setting SEGB is low and no current flows.
+xrbias RET SEGB VSS sky130_fd_pr__res_high_po w=1 l=55  $ 20 kohm: 0.05 mW of RF loss in the lower setting
+
+* DC BLOCK
+* The secondary rests at VDD in the lower setting, so RFOUT is AC-coupled. Four 35 um MIMs,
+* 10 pF and 6.5 ohm at f0.
+xblk1 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xblk2 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xblk3 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xblk4 OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+.ends outsw
