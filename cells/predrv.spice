@@ -30,22 +30,18 @@ xs2an a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.
 xs2ap a2 a1 VDDG VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
 xs2bn b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xs2bp b2 b1 VDDG VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
-xs3an a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 18 um in all, fan-out 2.2; 0.3 of it active
-xs3ap a3 a2 VDDG VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xs3bn b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xs3bp b3 b2 VDDG VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xs3asn a3s a2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ switched part, on its own gated supply
-xs3asp a3s a2 VDDS VDD sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 nf=2 ad=1.421 as=2.842 pd=10.38 ps=20.76
-xs3bsn b3s b2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xs3bsp b3s b2 VDDS VDD sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 nf=2 ad=1.421 as=2.842 pd=10.38 ps=20.76
+xs3an a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 18 um, fan-out 2.2
+xs3ap a3 a2 VDDG VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=3 ad=2.7067 as=2.7067 pd=19.8267 ps=19.8267
+xs3bn b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3bp b3 b2 VDDG VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=3 ad=2.7067 as=2.7067 pd=19.8267 ps=19.8267
 xs4an a4 a3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ 40.5 um in all, fan-out 2.25, into the 72 um output inverter; 0.3 of it active
 xs4ap a4 a3 VDDG VDD sky130_fd_pr__pfet_01v8 w=9.45 l=0.15 nf=2 ad=1.370 as=2.740 pd=10.03 ps=20.06
 xs4bn b4 b3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xs4bp b4 b3 VDDG VDD sky130_fd_pr__pfet_01v8 w=9.45 l=0.15 nf=2 ad=1.370 as=2.740 pd=10.03 ps=20.06
-xs4asn a4s a3s VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76  $ switched part, on its own gated supply
-xs4asp a4s a3s VDDS VDD sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.836 as=3.836 pd=28.64 ps=28.64
-xs4bsn b4s b3s VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
-xs4bsp b4s b3s VDDS VDD sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.836 as=3.836 pd=28.64 ps=28.64
+xs4asn a4s a3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76  $ switched part, on its own gated supply
+xs4asp a4s a3 VDDS VDD sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.836 as=3.836 pd=28.64 ps=28.64
+xs4bsn b4s b3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76
+xs4bsp b4s b3 VDDS VDD sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.836 as=3.836 pd=28.64 ps=28.64
 
 * CROSS-COUPLED PAIRS
 * Weak inverters between the rails pull the complementary edges together without fighting the
@@ -99,10 +95,6 @@ xcla4 a4 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 cw_a4 a4 VSS 1f  $ wire load estimate
 xclb4 b4 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_b4 b4 VSS 1f  $ wire load estimate
-xcla3s a3s SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ also in the lower setting
-cw_a3s a3s VSS 1f  $ wire load estimate
-xclb3s b3s SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_b3s b3s VSS 1f  $ wire load estimate
 xcla4s a4s SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ also in the lower setting
 cw_a4s a4s VSS 1f  $ wire load estimate
 xclb4s b4s SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
