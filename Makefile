@@ -1,4 +1,5 @@
 CORNER ?= tt
+LP ?= 0
 CONFIG := signoff/hunt_switch.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/hunt_switch.limits.toml | head -4)
 PYTHON ?= python3
@@ -39,8 +40,9 @@ BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(COR
 budget: corner $(TABLES) $(EXTRACTED)
 	$(PYTHON) -m hunt_switch.budget --tables build/tables --corner $(BUDGET_CORNERS)
 
+# LP=1 for the lower setting
 bench: corner $(STAMP)
-	signoff sim $(CONFIG) pa --corner $(CORNER) --samples 0 | grep -E '^pa ' \
+	signoff sim $(CONFIG) pa --corner $(CORNER) --samples 0 --at lp=$(LP) | grep -E '^pa ' \
 	  | sed 's/^pa [^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
 	  | grep -E 'pout_dbm|pae_pct|h2_dbc|h3_dbc|idd_ma|pdc_mw|not settled|exited|error'
 
