@@ -6,9 +6,9 @@ change bench: LP toggled with EN high and the carrier on, both directions
 .param vrf=0.5087
 
 * SETTING TIMING
-* 70 ns in the high setting as in the pa bench, 100 ns in the lower one, then 100 ns back in
+* 40 ns in the high setting, 100 ns in the lower one, then 100 ns back in
 * the high one. Each direction's final power is that of its last 10 cycles.
-.param tlow=70n thigh=170n tstop=270n
+.param tlow=40n thigh=140n tstop=240n
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
