@@ -7,6 +7,7 @@ STAMP := build/.setup
 GDS := build/gds/swcore.gds
 EXTRACTED := build/extracted/swcore.spice
 BALUN_GDS := build/gds/balun.gds
+OUTSW_GDS := build/gds/outsw.gds
 TABLES := build/tables/.done
 SHELL := /bin/bash
 # one BLAS thread a process, since many simulations and model runs share the cores
@@ -68,6 +69,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 $(GDS): $(STAMP) layout/swcore.py hunt_switch/cells.py cells/swcore.spice
 	$(PYTHON) layout/swcore.py --out $@
 
+$(OUTSW_GDS): $(STAMP) layout/outsw.py layout/swcore.py hunt_switch/cells.py cells/outsw.spice
+	$(PYTHON) layout/outsw.py --out $@
+
 $(BALUN_GDS): $(STAMP) layout/balun.py layout/swcore.py hunt_switch/balun_geometry.py hunt_switch/winding.py \
 		hunt_switch/cells.py cells/swcore.spice
 	$(PYTHON) layout/balun.py --out $@
@@ -76,7 +80,7 @@ $(BALUN_GDS): $(STAMP) layout/balun.py layout/swcore.py hunt_switch/balun_geomet
 balun-netlist: $(STAMP)
 	$(PYTHON) -m hunt_switch.balun_netlist --out cells/balun.spice
 
-layout: $(GDS) $(BALUN_GDS)
+layout: $(GDS) $(BALUN_GDS) $(OUTSW_GDS)
 
 $(EXTRACTED): $(GDS)
 	signoff extract signoff/swcore.toml swcore
@@ -92,7 +96,7 @@ pex: corner $(GDS)
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/pex/$$bench-$(CORNER) || exit 1; \
 	done
 
-check: $(STAMP) $(EXTRACTED) $(BALUN_GDS)
+check: $(STAMP) $(EXTRACTED) $(BALUN_GDS) $(OUTSW_GDS)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -3,11 +3,11 @@
 
 * RETURN SWITCH
 * On in the high setting, where it grounds the secondary's cold end. Off in the lower setting,
-* where its drain junction, about 0.75 pF at tt, sits in series with the secondary and raises
-* the load that each drain sees from about 230 to 470 ohm in parallel. 2000 um is 2.0 ohm at tt
-* and 3.1 ohm at slow_hot in series with the 50 ohm load in the high setting; a wider switch
-* adds junction capacitance and undoes the change. Fingers of 10 um.
-xret RET SEGA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=500 as=505 pd=100 ps=121
+* where its drain junction and the wiring on RET, about 0.9 pF at tt, sit in series with the
+* secondary and raise the load that each drain sees. 1600 um is 2.4 ohm at tt and 3.6 ohm at
+* slow_hot in series with the 50 ohm load in the high setting (extracted); 2000 um put 1.12 pF on
+* RET, which lowers the lower setting's load again. Fingers of 10 um.
+xret RET SEGA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=0.5 nf=160 ad=232 as=244 pd=46 ps=129
 
 * RETURN BIAS
 * The off switch's drain would swing about 1.4 V below VSS, so in the lower setting RET is held

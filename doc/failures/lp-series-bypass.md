@@ -17,7 +17,8 @@ off switch's drain would swing about 1.4 V below VSS.
 Fix: the series capacitance moved to the secondary's cold end, between the ground return (RET)
 and VSS, and the return switch's own drain junction is that capacitance (cells/outsw.spice). At
 the cold end the junction sits across the switch, so it adds to the series capacitance instead of
-spoiling it, and 2000 um gives about 0.75 pF there. RET is held at VDD in the lower setting
-through a 20 kohm resistor, and RFOUT gained a 10 pF DC block. The switch's 2.0 ohm at tt still
-costs the high setting about 0.25 dB of output power and 1.3 points of PAE at tt and slow_hot
-(scratch pa runs with the other switches ideal).
+spoiling it. 1600 um gives about 0.9 pF there with its wiring, and 2.4 ohm at tt and 3.6 ohm at
+slow_hot when on (`signoff run signoff/outsw.toml`, extracted). RET is held at VDD in the lower
+setting through a 20 kohm resistor, and RFOUT gained a 10 pF DC block. A 2000 um switch cost the
+high setting about 0.25 dB of output power and 1.3 points of PAE at tt and slow_hot (scratch pa
+runs with the other switches ideal).
