@@ -17,7 +17,7 @@ vstep STEP 0 pulse({vdd} 0 {ten} 200p 200p 1 2)
 xdrvp EN STEP VDRV VDRV sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdrvn EN STEP 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias
+xdut EN 0 ENA ENB SEGA SEGB LPA VBP VBN VBPS VBNS VDD 0 enbias
 
 * LOADS
 * Header and footer gates of inbuf and predrv, and the switched segment's controls

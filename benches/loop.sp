@@ -14,7 +14,7 @@ ven EN 0 {vdd}
 * SOURCE AND BLOCKS
 vrf EMF 0 dc 0 ac 0
 rsource EMF RFIN 50
-xbias EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias
+xbias EN 0 ENA ENB SEGA SEGB LPA VBP VBN VBPS VBNS VDD 0 enbias
 xdut RFIN OUT ENA ENB VDD 0 inbuf
 cw_out OUT 0 5f  $ wire load estimate
 xload OUT INP INN INPS INNS ENA ENB SEGB VDD 0 predrv

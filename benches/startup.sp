@@ -20,7 +20,7 @@ xdrvn EN STEP 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * BLOCKS
 vrf EMF 0 0
 rsource EMF RFIN 50
-xbias EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias
+xbias EN 0 ENA ENB SEGA SEGB LPA VBP VBN VBPS VBNS VDD 0 enbias
 xdut RFIN OUT ENA ENB VDD 0 inbuf
 cw_out OUT 0 5f  $ wire load estimate
 xload OUT INP INN INPS INNS ENA ENB SEGB VDD 0 predrv

@@ -1,4 +1,4 @@
-.subckt enbias EN LP ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD VSS
+.subckt enbias EN LP ENA ENB SEGA SEGB LPA VBP VBN VBPS VBNS VDD VSS
 
 * ENABLE BUFFERS
 xinv1p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ ENB edges under 1 ns into 150 fF plus the clamps at slow_cold
@@ -21,6 +21,16 @@ xsegap SEGA SEGB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as
 xsegan SEGA SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cw_segb SEGB VSS 10f  $ wire load estimate
 cw_sega SEGA VSS 20f  $ wire load estimate
+
+* LOWER SETTING ENABLED
+* LPA is high with EN and LP both high: a NOR of ENB and LP inverted.
+xlpinvp lpn LP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hvt: off while LP is high, also in power-down
+xlpinvn lpn LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpap1 lpam lpn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpap2 LPA ENB lpam VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ LPA drives only the 20 kohm return bias
+xlpan1 LPA lpn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpan2 LPA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_lpa LPA VSS 10f  $ wire load estimate
 
 * GATE BIAS DIVIDER
 xswitch TOP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 0.13 V drop at tt; hvt keeps its power-down leakage under 1 nA

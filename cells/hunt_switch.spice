@@ -1,11 +1,11 @@
 .subckt hunt_switch RFIN EN LP RFOUT VDD VSS
-xen EN LP ena enb sega segb vbp vbn vbps vbns VDD VSS enbias
+xen EN LP ena enb sega segb lpa vbp vbn vbps vbns VDD VSS enbias
 xin RFIN buf ena enb VDD VSS inbuf
 xpd buf_in inp_out inn_out inps_out inns_out ena enb segb VDD VSS predrv
 xwire buf buf_in inp_out inp inn_out inn inps_out inps inns_out inns VSS routes
 xsw inp inn inps inns vbp vbn vbps vbns dp dn VDD VSS swcore
 xbal dp dn VDD out ret VSS balun
-xout out ret RFOUT sega segb VSS outsw
+xout out ret RFOUT sega lpa VSS outsw
 .ends hunt_switch
 
 * WIRE ESTIMATES

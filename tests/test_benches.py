@@ -70,5 +70,5 @@ def test_bench_loads_are_the_devices_of_swcore(deck, tmp_path):
 def test_bench_holds_the_real_next_stage_and_no_enable_capacitor(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert re.search(r"^xload OUT INP INN INPS INNS ENA ENB SEGB VDD 0 predrv$", text, re.MULTILINE)
-    assert re.search(r"^xbias EN 0 ENA ENB SEGA SEGB VBP VBN VBPS VBNS VDD 0 enbias$", text, re.MULTILINE)
+    assert re.search(r"^xbias EN 0 ENA ENB SEGA SEGB LPA VBP VBN VBPS VBNS VDD 0 enbias$", text, re.MULTILINE)
     assert not re.search(r"^c\w* EN[AB] ", text, re.MULTILINE | re.IGNORECASE)
