@@ -63,6 +63,7 @@ PLATE_GAP = 1500  # bottom plate to unrelated met3 (capm.2b asks 1.2 um from cap
 STRIPE = 260  # source and drain met1 and met2 width
 SPINE = 1000  # half width of the VSS spine on the axis
 BUS = 1000  # drain bus height
+STRAP = 2000  # width of a driver output's climb to its top plate
 
 
 def nm(microns):
@@ -338,13 +339,12 @@ def half(cell, core, side, names, nets):
     rx0, ry0, rx1, ry1 = switch.ring_box()
     sketch.box(HVI, rx0 - HV, ry0 - HV, rx1 + HV, ry1 + HV)
     bars = [switch.bar(k) for k in range(len(segments))]
-    for bar in bars:
-        sketch.stack(1, 3, *bar)
 
     # GATE COUPLING
-    # The MIMs stand side by side, each rising from its own bar. Every capm clears the met3 of
-    # the other segments' bars and plates by the unrelated-met3 gap, so they start that far above
-    # the bars and that far apart.
+    # The MIMs stand side by side, each rising from its own bar, and start the unrelated-met3 gap
+    # above the bars and that far apart. A bar is met1 along its length and takes met2 and met3
+    # only under its riser, because a full stack adds gate capacitance to the substrate and
+    # carries no current.
     base = max(ry1 + 600, bars[0][3] + 140 + PLATE_GAP)
     left = 1500
     plates = []
@@ -354,6 +354,7 @@ def half(cell, core, side, names, nets):
         if riser[2] - riser[0] < 1000:
             raise SystemExit(f"{segment['gate_mim']} stands too far out to reach its gate bar")
         sketch.box(MET3, *riser)
+        sketch.stack(1, 3, riser[0], bar[1], riser[2], bar[3])
         sketch.box(MET3, plate[0] - PLATE, plate[1] - PLATE, plate[2] + PLATE, plate[3] + PLATE)
         sketch.label(3, net["gate"], (riser[0] + riser[2]) // 2, (bar[1] + ry1) // 2)
         plates.append(plate)
@@ -390,9 +391,16 @@ def half(cell, core, side, names, nets):
         x0, x1 = lower.drain_span()[0], upper.drain_span()[1]
         if x0 < plate[0] + 100 or x1 > plate[2] - 100:
             raise SystemExit(f"the driver of {segment['gate_mim']} overhangs its top plate")
-        sketch.stack(2, 4, x0, output, x1, output + BUS)
-        sketch.box(MET4, x0, plate[3] - 300, x1, output + BUS)
-        sketch.label(2, net["driver"], (x0 + x1) // 2, output + BUS // 2)
+
+        # driver output
+        # The bus is met2 alone and climbs to the top plate through one narrow strap, which keeps
+        # the output's capacitance to the substrate small.
+        sketch.box(MET2, x0, output, x1, output + BUS)
+        middle = (x0 + x1) // 2
+        strap = (middle - STRAP // 2, output, middle + STRAP // 2, output + BUS)
+        sketch.stack(2, 4, *strap)
+        sketch.box(MET4, strap[0], plate[3] - 300, strap[2], output + BUS)
+        sketch.label(2, net["driver"], middle, output + BUS // 2)
 
         # driver input
         for row in (lower, upper):
