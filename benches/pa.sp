@@ -4,8 +4,9 @@ pa bench: hunt_switch at the carrier, EN high
 .param f0=2.44e9 tp={1/f0} tedge=50p
 * 0.5087 V trapezoid with 50 ps edges: fundamental 0.632 V peak, 0 dBm available into 50 ohm
 .param vrf=0.5087
-* 70 ns of settling, then two 10-cycle windows
-.param tstop=90n
+* 50 ns of settling, then two 10-cycle windows. Against 70 ns of settling, output power reads
+* 0.013 dB and PAE 0.04 points lower and H2 0.5 dB higher at slow_hot, the slowest corner.
+.param tstop=70n
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}

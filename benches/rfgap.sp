@@ -6,12 +6,11 @@ rfgap bench: carrier off for 100 ns and back, EN high
 .param vrf=0.5087
 
 * CARRIER TIMING
-* 171 cycles (70 ns, as in the pa bench) on, exactly 244 cycles (100 ns) off, then on until
-* 270 ns. At the slow corners the output is still about 0.4 dB short of its final power when
-* the carrier stops. The figures do not depend on it, because both gates relax to VBG during the
-* gap and their extremes come at the return. A 40 ns first burst gave the same figures at every
-* corner.
-.param ncycon=171 ncycgap=244
+* 98 cycles (40 ns) on, exactly 244 cycles (100 ns) off, then on until 240 ns. At the slow
+* corners the output is still short of its final power when the carrier stops. The figures do
+* not depend on it, because both gates relax to VBG during the gap and their extremes come at
+* the return; a 70 ns first burst gave the same figures at every corner.
+.param ncycon=98 ncycgap=244
 .param tstop={ncycon*tp} tback={(ncycon+ncycgap)*tp}
 
 vdd vdd 0 {vdd}
@@ -45,7 +44,7 @@ rload rfout 0 50
 set num_threads=1
 option rshunt=1e12
 save v(rfout) v(emf) v(xdut.vbp) v(xdut.vbn) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
-tran 1p 270n 0 5p
+tran 1p 240n 0 5p
 wrdata rfgap.dat v(rfout) v(emf) v(xdut.vbp) v(xdut.vbn) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
 .endc
 .end

@@ -26,7 +26,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 option rshunt=1e12
-tran 1p 200n 0 5p
+tran 1p 150n 0 5p
 wrdata wake.dat v(rfout) v(en) v(xdut.vbp) v(xdut.vbn) v(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
 .endc
 .end

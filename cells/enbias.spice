@@ -42,7 +42,7 @@ cw_vbg VBG VSS 5f  $ wire load estimate
 
 * SWITCHED SEGMENT BIAS
 * VBGS follows VBG while the switched segment runs and is clamped to VSS otherwise.
-xvbgs VBGS SEGB VBG VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries no DC current; 1.3 V of VGS at tt
+xvbgs VBGS SEGB VBG VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ no DC current, but its source sits at VBG with the well at VDD: an hvt 2 um device took VBGS 150 ns to settle at slow_cold
 xclvbgs VBGS SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 cw_vbgs VBGS VSS 5f  $ wire load estimate
 
