@@ -4,8 +4,9 @@ pa bench: hunt_switch at the carrier, EN high
 .param f0=2.44e9 tp={1/f0} tedge=50p
 * 0.5087 V trapezoid with 50 ps edges: fundamental 0.632 V peak, 0 dBm available into 50 ohm
 .param vrf=0.5087
-* 50 ns of settling, then two 10-cycle windows. Against 70 ns of settling, output power reads
-* 0.013 dB and PAE 0.04 points lower and H2 0.5 dB higher at slow_hot, the slowest corner.
+* 50 ns of settling, then two 10-cycle windows. Against 70 ns of settling, the high setting at
+* slow_hot reads 0.015 dB of output power and 0.05 points of PAE lower and H2 0.5 dB higher, the
+* lower setting there reads H2 1.0 dB lower (at -40 dBc), and fast_hot does not move.
 .param tstop=70n
 .csparam tstop={tstop}
 
