@@ -28,7 +28,7 @@ xenn en enin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 .param lp=0
 vlp lp 0 {lp*vdd}
 
-xen en lp ena enb sega segb vbp vbn vbps vbns vdd 0 enbias
+xen en lp ena enb sega segb lpa vbp vbn vbps vbns vdd 0 enbias
 xin rfin buf ena enb vdd 0 inbuf
 xpd buf_in inp_out inn_out inps_out inns_out ena enb segb vdd 0 predrv
 xwire buf buf_in inp_out inp inn_out inn inps_out inps inns_out inns 0 routes
@@ -42,6 +42,6 @@ vdn dn 0 0
 set num_threads=1
 option rshunt=1e12
 tran 1p $&tstop 0 5p
-wrdata driver.dat v(emf) v(rfin) v(vdd) i(vdd) v(vbp) v(vbn)
+wrdata driver.dat v(emf) v(rfin) v(vdd) i(vdd) v(vbp) v(vbn) v(xsw.gp) v(xsw.gn)
 .endc
 .end

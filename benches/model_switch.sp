@@ -1,10 +1,10 @@
 model switch bench: drain current and drain capacitance of swcore against gate voltage
 .include ../cells/swcore.spice
 
-* Both last drivers pull low, so each coupling MIM is grounded at its driver end and the
-* switch gates follow vgp and vgn. The second pair of MIMs is the drain's shunt stack alone,
-* sized from the cell by the model, so that the switch's own part of the capacitance is known.
-* The model sets shunt_side and f0.
+* Every last driver pulls low, so each coupling MIM is grounded at its driver end and the
+* active segments' gates follow vgp and vgn. The second pair of MIMs is the drain's shunt stack
+* alone, sized from the cell by the model, so that the switch's own part of the capacitance is
+* known. The model sets shunt_side and f0.
 .csparam f0={f0}
 vdd vdd 0 {vdd}
 vin in 0 {vdd}
@@ -12,7 +12,13 @@ vgp vbp 0 0
 vgn vbn 0 0
 vdp dp 0 0 ac 1
 vdn dn 0 0
-xsw in in in in vbp vbn vbp vbn dp dn vdd 0 swcore
+
+* LP, static: 0 for the high setting, where the switched segments' gates follow the active
+* ones, 1 for the lower setting, where they sit at VSS and only their Cout is left on the drain
+.param lp=0
+egps vbps 0 vbp 0 {1-lp}
+egns vbns 0 vbn 0 {1-lp}
+xsw in in in in vbp vbn vbps vbns dp dn vdd 0 swcore
 
 * SHUNT STACK ALONE
 vsh sh 0 0 ac 1

@@ -32,11 +32,15 @@ DEFAULT_CORNERS = ("tt", "slow_hot")
 EXTRACTED = CELLS.parent / "build" / "extracted"  # written by signoff extract
 WIRING_MATCH = 0.02  # the layout is mirrored
 
-# instances of each half of swcore
+# instances of each half of swcore, the active segment first
 HALVES = (
-    {"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp",
+    {"segments": ({"switch": "xswp", "driver_n": "xdpn", "driver_p": "xdpp", "gate_mim": "xccp"},
+                  {"switch": "xswps", "driver_n": "xdpns", "driver_p": "xdpps",
+                   "gate_mim": "xccps"}),
      "shunt": ("xshp1", "xshp2")},
-    {"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn",
+    {"segments": ({"switch": "xswn", "driver_n": "xdnn", "driver_p": "xdnp", "gate_mim": "xccn"},
+                  {"switch": "xswns", "driver_n": "xdnns", "driver_p": "xdnps",
+                   "gate_mim": "xccns"}),
      "shunt": ("xshn1", "xshn2")},
 )
 
@@ -56,12 +60,15 @@ class Transistor:
 
 @dataclass(frozen=True)
 class Sizes:
+    """One half in the high setting, every segment's widths added; the lower setting runs the
+    active segment alone."""
     switch: Transistor
     driver_n: Transistor  # last driver
     driver_p: Transistor
-    gate_mim_side: float
+    gate_mim_sides: tuple  # one coupling MIM a segment
     shunt_side: float  # each of the two MIMs in series
     drain_wire: float  # every extracted wiring capacitor on the drain
+    active_width: float  # the active segment's switch
 
 
 def unmultiplied(instance):
@@ -113,29 +120,49 @@ def drain_wiring(extracted, drain):
     return sum(wire.value for wire in wires)
 
 
+def joined(devices):
+    """One transistor of the devices' added widths; they must share model and length."""
+    first, *rest = devices
+    if any((d.model, d.length) != (first.model, first.length) for d in rest):
+        raise BudgetError(f"segments of {first.model} differ in model or length")
+    return replace(first, width=sum(d.width for d in devices))
+
+
 def half_sizes(cell, names, extracted):
-    switch = unmultiplied(cell.instance(names["switch"]))
-    drain, gate, ground = switch.nodes[:3]
-    driver_n, driver_p = (cell.instance(names[key]) for key in ("driver_n", "driver_p"))
-    gate_mim = cell.instance(names["gate_mim"])
+    segments = names["segments"]
+    switches = [unmultiplied(cell.instance(segment["switch"])) for segment in segments]
+    drain, _, ground = switches[0].nodes[:3]
+    if any(s.nodes[0] != drain or s.nodes[2:] != switches[0].nodes[2:] for s in switches):
+        raise BudgetError(f"{cell.source}: {', '.join(s.name for s in switches)} do not share "
+                          f"drain {drain}")
 
     # everything on the drain must be counted in C_S
-    counted = {switch.name, names["shunt"][0]}
+    counted = {s.name for s in switches} | {names["shunt"][0]}
     on_drain = {i.name for i in cell.instances.values() if drain in i.nodes}
     if on_drain != counted:
         raise BudgetError(f"{cell.source}: drain {drain} carries {', '.join(sorted(on_drain))}, "
                           f"and the budget counts {', '.join(sorted(counted))}")
-    if set(gate_mim.nodes) != {driver_n.nodes[0], gate} or driver_p.nodes[0] != driver_n.nodes[0]:
-        raise BudgetError(f"{cell.source}: {gate_mim.name} does not couple the last driver "
-                          f"to the gate of {switch.name}")
+
+    drivers_n, drivers_p, sides = [], [], []
+    for segment, switch in zip(segments, switches):
+        driver_n, driver_p = (cell.instance(segment[key]) for key in ("driver_n", "driver_p"))
+        gate_mim = cell.instance(segment["gate_mim"])
+        if (set(gate_mim.nodes) != {driver_n.nodes[0], switch.nodes[1]}
+                or driver_p.nodes[0] != driver_n.nodes[0]):
+            raise BudgetError(f"{cell.source}: {gate_mim.name} does not couple the last driver "
+                              f"to the gate of {switch.name}")
+        drivers_n.append(transistor(driver_n))
+        drivers_p.append(transistor(driver_p))
+        sides.append(mim_side(gate_mim))
 
     return Sizes(
-        switch=transistor(switch),
-        driver_n=transistor(driver_n),
-        driver_p=transistor(driver_p),
-        gate_mim_side=mim_side(gate_mim),
+        switch=joined([transistor(s) for s in switches]),
+        driver_n=joined(drivers_n),
+        driver_p=joined(drivers_p),
+        gate_mim_sides=tuple(sides),
         shunt_side=shunt_stack(cell, names["shunt"], drain, ground),
         drain_wire=drain_wiring(extracted, drain),
+        active_width=transistor(switches[0]).width,
     )
 
 
@@ -243,7 +270,8 @@ def wiring_geometry(cells=CELLS):
     layout = swcore_layout()
     try:
         core = read_cell("swcore", cells)
-        instance = core.instance(WIRED_HALF["switch"])
+        instance, *rest = (core.instance(segment["switch"])
+                           for segment in WIRED_HALF["segments"])
     except CellError as error:
         raise BudgetError(str(error)) from None
     try:
@@ -254,7 +282,7 @@ def wiring_geometry(cells=CELLS):
     # the row, with its dummies found from its drawn diffusion
     diffusion = drawn_boxes(cell, layout.DIFF)
     for dummies in range(MOST_DUMMIES + 1):
-        row = layout.Row(instance, dummies=dummies)
+        row = layout.Row(instance, dummies=dummies, joined=tuple(rest))
         matches = [box for box in diffusion if box[0] > 0 and box[2] - box[0] == row.span
                    and box[3] - box[1] == row.width]
         if matches:
@@ -545,7 +573,7 @@ def stage(tables, vdd, sizes, design=DESIGN):
     width = sizes.switch.width
     vth = threshold(tables.switch)
     vbg = vth + design["enbias"]["vbg_above_vth"]
-    c_gate_mim = mim_capacitance(tables.mim, sizes.gate_mim_side)
+    c_gate_mim = sum(mim_capacitance(tables.mim, side) for side in sizes.gate_mim_sides)
 
     # Gate swing from the coupling divider, with the gate charge taken in
     # triode because both edges fall while the drain sits near zero.
@@ -630,7 +658,7 @@ def best_width(factors, tables, vdd, l_cm, sizes, design=DESIGN):
         scaled = replace(
             sizes,
             switch=replace(sizes.switch, width=width),
-            gate_mim_side=sizes.gate_mim_side * math.sqrt(ratio),
+            gate_mim_sides=tuple(side * math.sqrt(ratio) for side in sizes.gate_mim_sides),
             driver_n=replace(sizes.driver_n, width=sizes.driver_n.width * ratio),
             driver_p=replace(sizes.driver_p, width=sizes.driver_p.width * ratio),
         )
@@ -708,8 +736,8 @@ def report(corner, core, results, l_cm, limits, best, widest, sizes, wiring, des
     single("gate swing from the gate MIM divider, V", f"+-{core.swing:.3f}",
            f"+-{design['gate_swing']:.2f}")
     single("switch gate, triode average, fF", f"{core.c_gate * 1e15:.0f}")
-    single("gate MIM, fF", f"{core.c_gate_mim * 1e15:.0f}",
-           f"{sizes.gate_mim_side:g} um square")
+    single("gate MIMs, fF", f"{core.c_gate_mim * 1e15:.0f}",
+           " and ".join(f"{side:g}" for side in sizes.gate_mim_sides) + " um squares")
     single("switch width, um", f"{width:.0f}",
            f"best PAE at {best[0]:.0f} um ({100 * best[1]:.1f}%), alpha = 1 at {widest:.0f} um")
     single(f"Ron at VG = {core.gate_high:.2f} V, ohm", f"{core.r_on:.1f}")
@@ -755,6 +783,14 @@ def report(corner, core, results, l_cm, limits, best, widest, sizes, wiring, des
         if core.i_sat < result.peak_current:
             lines.append(f"  {result.factors.name}: the switch saturates below the peak current "
                          "that this output power needs")
+
+    # Lower setting: the active segment alone, at the same gate
+    share = sizes.active_width / width
+    single("active segment (lower setting), um", f"{sizes.active_width:.0f}",
+           f"{100 * share:.0f}% of the switch")
+    single(f"active Ron at VG = {core.gate_high:.2f} V, ohm", f"{core.r_on / share:.1f}")
+    single(f"active I_sat at VG = {core.gate_high:.2f} V, mA", f"{core.i_sat * share * 1e3:.1f}",
+           "against the lower setting's peak current (make model)")
     return "\n".join(lines)
 
 

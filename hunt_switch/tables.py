@@ -175,14 +175,22 @@ SWITCH_WIDTH = 40.0
 SWITCH_FINGERS = 8
 
 
+SEGMENTS = ("xswp", "xswps")  # active and switched segment of one half
+
+
 def switch_device(folder=CELLS):
-    """The switch at the model and length of xswp in the swcore cell."""
+    """The switch at the model and length of its segments in the swcore cell, which must agree;
+    the table is per width, so one serves both settings."""
     try:
-        switch = read_cell("swcore", folder).instance("xswp")
-        length = switch.number("l")
+        cell = read_cell("swcore", folder)
+        segments = [cell.instance(name) for name in SEGMENTS]
+        kinds = {(kit_model(segment), segment.number("l")) for segment in segments}
     except CellError as error:
         raise TableError(str(error)) from None
-    return Device(kit_model(switch), length, SWITCH_WIDTH, SWITCH_FINGERS, SWITCH_VG_MAX, True)
+    if len(kinds) != 1:
+        raise TableError(f"{cell.source}: {' and '.join(SEGMENTS)} differ in model or length")
+    model, length = kinds.pop()
+    return Device(model, length, SWITCH_WIDTH, SWITCH_FINGERS, SWITCH_VG_MAX, True)
 
 
 MIM_MODEL = "cap_mim_m3_1"

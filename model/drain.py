@@ -84,10 +84,12 @@ class Steady:
         return 20 * math.log10(max(abs(self.output[2]), 1e-15) / abs(self.output[1]))
 
 
-def solve(channel, gate, charge, network, vdd, f0):
+def solve(channel, gate, charge, network, vdd, f0, branch=None):
     """Drain voltages over one cycle of both switches, with their gates given at N samples
-    each: Y (v - VDD) + i(v_G, v) + d q(v)/dt = 0, with Y the balun's two-port drain admittance
-    at each harmonic and channel(v_G, v) giving the channel current i and di/dv."""
+    each: (Y + Y_B) (v - VDD) + i(v_G, v) + d q(v)/dt = 0, with Y the balun's two-port drain
+    admittance at each harmonic, Y_B the admittance of a linear branch from each drain to VSS
+    (none unless given; it must be open at DC) and channel(v_G, v) giving the channel current
+    i and di/dv."""
     gate = np.asarray(gate, dtype=float)
     sides, samples = gate.shape
     harmonics = samples // 2
@@ -99,8 +101,14 @@ def solve(channel, gate, charge, network, vdd, f0):
     if not np.allclose(network.f, f0 * np.arange(harmonics + 1), rtol=1e-9, atol=1.0):
         raise DrainError("the balun network is not at the harmonics of f0")
     y = balun.drain_admittance(network)
+    shunt = np.zeros((2 * samples, 2 * samples))
+    if branch is not None:
+        branch = np.asarray(branch, dtype=complex)
+        if branch.shape != (harmonics + 1,) or branch[0] != 0:
+            raise DrainError("the drain branch needs an admittance at each harmonic, nil at DC")
+        shunt = np.kron(np.eye(2), harmonic_operator(branch))
     admittance = np.block([[harmonic_operator(y[:, row, column]) for column in range(2)]
-                           for row in range(2)])
+                           for row in range(2)]) + shunt
     d_dt = harmonic_operator(2j * math.pi * f0 * np.arange(harmonics + 1))
     derivative = np.kron(np.eye(2), d_dt)
     supply = np.full(2 * samples, vdd)
@@ -123,7 +131,7 @@ def solve(channel, gate, charge, network, vdd, f0):
         raise DrainError(f"the drain solve did not converge in {NEWTON_STEPS} steps")
 
     switch_current = channel(gate, v)[0]
-    port_current = -(switch_current + derivative @ charge.q(v))
+    port_current = -(switch_current + derivative @ charge.q(v) + shunt @ v)
     drain, switch_current, port_current = (x.reshape(2, samples)
                                            for x in (v, switch_current, port_current))
     output = balun.output_voltage(network, phasors(drain), phasors(port_current))

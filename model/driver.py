@@ -1,6 +1,7 @@
 """Energy per cycle and switch gate waveform of the drive chain, from the driver run."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ R_SOURCE = 50.0
 WINDOW_CYCLES = 5
 SETTLED_V = 0.005  # gate mean of the last window against the window before it
 PAIR_SHARE = 0.25  # VBN against VBP half a cycle later, share of the swing
-COLUMNS = ("emf", "rfin", "vdd", "idd", "vbp", "vbn")
+COLUMNS = ("emf", "rfin", "vdd", "idd", "vbp", "vbn", "gp", "gn")
 
 
 class DriverError(RuntimeError):
@@ -25,6 +26,7 @@ class Drive:
     pin: float  # W taken from the carrier source
     gate: np.ndarray  # V, VBP and VBN over one cycle, on a uniform grid from the source's edge
     emf_phase: float  # rad, phase of the source's fundamental on the same grid
+    coupling: float = math.nan  # V, largest across an active segment's coupling MIM
 
     def swing(self):
         return 0.5 * float(np.ptp(self.gate[0]))
@@ -32,8 +34,7 @@ class Drive:
     def scaled(self, factor):
         """The gate waveforms with their swing about their means scaled, for a drive sweep."""
         mean = self.gate.mean(axis=1, keepdims=True)
-        return Drive(self.vdd, self.energy, self.pin, mean + factor * (self.gate - mean),
-                     self.emf_phase)
+        return replace(self, gate=mean + factor * (self.gate - mean))
 
 
 def fold(t, y, t0, cycles, f0, samples):
@@ -77,7 +78,9 @@ def read_drive(folder, vdd, f0, samples):
     pin = float(np.mean(window["rfin"] * (window["emf"] - window["rfin"]))) / R_SOURCE
     emf = np.fft.rfft(window["emf"])[1]
     gate = np.array([window["vbp"], window["vbn"]])
-    return Drive(vdd, vdd * current * period, pin, gate, float(np.angle(emf)))
+    coupling = max(float(np.max(np.abs(window["gp"] - window["vbp"]))),
+                   float(np.max(np.abs(window["gn"] - window["vbn"]))))
+    return Drive(vdd, vdd * current * period, pin, gate, float(np.angle(emf)), coupling)
 
 
 def delayed(waves, radians):
@@ -115,4 +118,5 @@ def interpolate(drives, vdd):
     shape = mix(delayed(low.gate, start), delayed(high.gate, start + turn))
     gate = delayed(shape, -(start + share * turn))
     emf = np.angle(mix(np.exp(1j * low.emf_phase), np.exp(1j * high.emf_phase)))
-    return Drive(vdd, mix(low.energy, high.energy), mix(low.pin, high.pin), gate, float(emf))
+    return Drive(vdd, mix(low.energy, high.energy), mix(low.pin, high.pin), gate, float(emf),
+                 mix(low.coupling, high.coupling))

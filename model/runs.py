@@ -48,10 +48,27 @@ def header_text(header, params):
     return text
 
 
-def compose(deck, header, netlist, params=None):
+def deck_setting(line, settings):
+    """A .param line with the values of settings in place of the deck's, and the names that
+    it set."""
+    found = set()
+    for name, value in settings.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|\S+)",
+                             re.IGNORECASE)
+        line, count = pattern.subn(f"{name}={value:.6g}", line)
+        if count:
+            found.add(name)
+    return line, found
+
+
+def compose(deck, header, netlist, params=None, settings=None):
     """A deck as signoff runs it: the header, the listed cells, then the deck, whose includes
-    of listed cells are dropped and whose other includes are made absolute."""
+    of listed cells are dropped and whose other includes are made absolute. The model's own
+    params must not be set by the deck, and its settings must be: they replace the values of
+    the deck's .param lines, as signoff's --at does."""
     params = dict(params or {})
+    settings = dict(settings or {})
+    unset = set(settings)
     deck, netlist = Path(deck), Path(netlist)
     if not deck.is_file():
         raise RunError(f"{deck}: no deck")
@@ -71,6 +88,8 @@ def compose(deck, header, netlist, params=None):
             clash = [name for name in params if re.search(rf"\b{re.escape(name)}\s*=", line)]
             if clash:
                 raise RunError(f"{deck}: sets {', '.join(clash)}, which the model sets")
+            line, found = deck_setting(line, settings)
+            unset -= found
         match = INCLUDE.match(line)
         if match is None:
             out.append(line)
@@ -82,16 +101,18 @@ def compose(deck, header, netlist, params=None):
         if defined and defined <= listed:
             continue
         out.append(f".include {path}")
+    if unset:
+        raise RunError(f"{deck}: sets no {', '.join(sorted(unset))}, which the model changes")
     return "\n".join(out) + "\n"
 
 
-def run(deck, folder, header, netlist, outputs, params=None, minutes=MINUTES):
+def run(deck, folder, header, netlist, outputs, params=None, minutes=MINUTES, settings=None):
     """Run one deck in its own folder and return the folder; any ngspice failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(compose(deck, header, netlist, params))
+    (folder / "run.sp").write_text(compose(deck, header, netlist, params, settings))
     log = folder / "run.log"
     try:
         with open(log, "w") as handle:

@@ -9,7 +9,7 @@ import numpy as np
 
 from hunt_switch import measure
 from model import driver, network, runs, switch
-from model.bench import ERRORS, F0, SAMPLES, Model
+from model.bench import ERRORS, F0, SAMPLES, Model, drives_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -73,10 +73,8 @@ def read_record(folder, corner):
 
 
 def rebuild(found):
-    drives = [driver.read_drive(path, float(name.split("_")[1]), F0, SAMPLES)
-              for name, path in found.items() if name.startswith("driver_")]
     return Model(network.read_network(found["balun"], F0, SAMPLES // 2),
-                 switch.read_switch(found["switch"]), drives)
+                 switch.read_switch(found["switch"]), drives_of(found, "driver_"))
 
 
 # TURN-ON

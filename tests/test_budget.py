@@ -9,15 +9,23 @@ from hunt_switch.tables import RON_VDS, Corner, TableError
 
 SWCORE = """\
 * swcore written by the test
-.subckt swcore INP INN VBP VBN DP DN VDD VSS
+.subckt swcore INP INN INPS INNS VBP VBN VBPS VBNS DP DN VDD VSS
 xdpn gp INP VSS VSS sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 nf=6
 xdpp gp INP VDD VDD sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 nf=12
 xdnn gn INN VSS VSS sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 nf=6
 xdnp gn INN VDD VDD sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 nf=12
-xccp gp VBP sky130_fd_pr__cap_mim_m3_1 w={gate_mim} l={gate_mim}
-xccn gn VBN sky130_fd_pr__cap_mim_m3_1 w={gate_mim} l={gate_mim}
-xswp DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={switch_p} l=0.5 nf=36
-xswn DN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={switch_n} l=0.5 nf=36
+xdpns gps INPS VSS VSS sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 nf=6
+xdpps gps INPS VDD VDD sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 nf=12
+xdnns gns INNS VSS VSS sky130_fd_pr__nfet_01v8 w={driver_n} l=0.15 nf=6
+xdnps gns INNS VDD VDD sky130_fd_pr__pfet_01v8 w={driver_p} l=0.15 nf=12
+xccp gp VBP sky130_fd_pr__cap_mim_m3_1 w={gate_mim_active} l={gate_mim_active}
+xccn gn VBN sky130_fd_pr__cap_mim_m3_1 w={gate_mim_active} l={gate_mim_active}
+xccps gps VBPS sky130_fd_pr__cap_mim_m3_1 w={gate_mim} l={gate_mim}
+xccns gns VBNS sky130_fd_pr__cap_mim_m3_1 w={gate_mim} l={gate_mim}
+xswp DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={active} l=0.5 nf=11
+xswn DN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={active} l=0.5 nf=11
+xswps DP VBPS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={switch_p} l=0.5 nf=25
+xswns DN VBNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={switch_n} l=0.5 nf=25
 xshp1 DP shp sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt}
 xshp2 shp {shunt_ground} sky130_fd_pr__cap_mim_m3_1 w={shunt_lower} l={shunt_lower}
 xshn1 DN shn sky130_fd_pr__cap_mim_m3_1 w={shunt} l={shunt}
@@ -36,7 +44,9 @@ Cw3 DN shn 4f
 Cw4 gp VSS 9f
 .ends swcore
 """
-CELL = {"driver_n": 30, "driver_p": 68, "gate_mim": 35, "switch_p": 180, "switch_n": 180,
+ACTIVE = 55.0  # um of the active segment; switch_p and switch_n are the switched segments
+CELL = {"driver_n": 15, "driver_p": 34, "gate_mim_active": 20, "gate_mim": 35, "active": ACTIVE,
+        "switch_p": 125, "switch_n": 125,
         "shunt": 15, "shunt_lower": 15, "shunt_ground": "VSS", "wire": "6f", "wire_n": "6f", "extra": ""}
 
 
@@ -164,9 +174,10 @@ def test_missing_table_file_fails(tmp_path):
 def test_sizes_come_from_the_cell(tmp_path):
     sizes = read_sizes(write_cell(tmp_path))
     assert sizes.switch == budget.Transistor("nfet_g5v0d10v5", 180.0, 0.5)
+    assert sizes.active_width == ACTIVE
     assert sizes.driver_n == budget.Transistor("nfet_01v8", 30.0, 0.15)
     assert sizes.driver_p == budget.Transistor("pfet_01v8", 68.0, 0.15)
-    assert (sizes.gate_mim_side, sizes.shunt_side) == (35.0, 15.0)
+    assert (sizes.gate_mim_sides, sizes.shunt_side) == ((20.0, 35.0), 15.0)
     assert sizes.drain_wire == pytest.approx(10e-15)  # both wiring capacitors on DP
 
 
@@ -177,11 +188,11 @@ def test_project_swcore_reads():
 
 @pytest.mark.parametrize("width", [180, 90])
 def test_stage_follows_the_cell_width(tmp_path, width):
-    sizes = read_sizes(write_cell(tmp_path, switch_p=width, switch_n=width))
+    sizes = read_sizes(write_cell(tmp_path, switch_p=width - ACTIVE, switch_n=width - ACTIVE))
     vdd = 1.8
     core = budget.stage(corner_tables(), vdd, sizes)
 
-    c_gate_mim = MIM_DENSITY * 35.0**2 * 1e-15
+    c_gate_mim = MIM_DENSITY * (20.0**2 + 35.0**2) * 1e-15
     c_gate = CGG_TRIODE * width * 1e-15
     swing = vdd / 2 * c_gate_mim / (c_gate_mim + c_gate)
     assert core.vth == pytest.approx(VTH, abs=1e-6)
@@ -203,7 +214,7 @@ def test_stage_follows_the_cell_width(tmp_path, width):
 def test_stage_follows_the_driver_width(tmp_path):
     narrow = budget.stage(corner_tables(), 1.8, read_sizes(write_cell(tmp_path)))
     wide = budget.stage(corner_tables(), 1.8,
-                        read_sizes(write_cell(tmp_path, driver_n=60, driver_p=136)))
+                        read_sizes(write_cell(tmp_path, driver_n=30, driver_p=68)))
     assert wide.predrv_power == pytest.approx(2 * narrow.predrv_power, rel=1e-9)
 
 
@@ -214,6 +225,7 @@ def test_stage_follows_the_driver_width(tmp_path):
     ({"extra": "xpad DP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5"}, "drain dp carries"),
     ({"switch_n": 200}, "halves differ"),
     ({"switch_p": 200}, "halves differ"),
+    ({"extra": "xswpt DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5"}, "drain dp carries"),
     ({"wire_n": "12f"}, "drain wiring differs"),
     ({"wire": "{cw}"}, "no numeric value"),
 ])
@@ -224,7 +236,8 @@ def test_cell_that_the_budget_cannot_read_fails(tmp_path, changes, message):
 
 @pytest.mark.parametrize("old, new, message", [
     ("w=35 l=35", "w=35 l=20", "not square"),
-    ("w=180 l=0.5 nf=36", "w=90 l=0.5 nf=18 m=2", "m other than 1"),
+    ("w=125 l=0.5 nf=25", "w=62.5 l=0.5 nf=12 m=2", "m other than 1"),
+    ("l=0.5 nf=11", "l=0.7 nf=11", "differ in model or length"),
 ])
 def test_size_the_budget_would_misread_fails(tmp_path, old, new, message):
     path = write_cell(tmp_path) / "swcore.spice"

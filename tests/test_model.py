@@ -82,6 +82,19 @@ def test_compose_refuses_a_deck_that_sets_a_model_parameter(tmp_path):
         runs.compose(deck, header, netlist, {"vdd": 1.62})
 
 
+def test_compose_sets_a_deck_parameter_in_place(tmp_path):
+    deck, header, netlist = compose_files(tmp_path, [".param tp=1n lp=0", "vlp lp 0 {lp*vdd}"])
+    lines = runs.compose(deck, header, netlist, settings={"lp": 1}).splitlines()
+    assert ".param tp=1n lp=1" in lines
+    assert not any(line.startswith(".param lp") for line in lines)
+
+
+def test_compose_refuses_a_setting_that_the_deck_lacks(tmp_path):
+    deck, header, netlist = compose_files(tmp_path, [".param tp=1n", "vlp lp 0 {lp*vdd}"])
+    with pytest.raises(RunError, match="sets no lp"):
+        runs.compose(deck, header, netlist, settings={"lp": 1})
+
+
 def test_compose_refuses_a_missing_include(tmp_path):
     deck, header, netlist = compose_files(tmp_path, [".include ../cells/nowhere.spice"])
     with pytest.raises(RunError, match="nowhere.spice is missing"):
@@ -308,6 +321,35 @@ def test_solve_newton_finds_a_channel_past_its_knee():
     assert steady.drain_dc_power == pytest.approx(2 * 1.8 * conductance * (v - knee), rel=1e-9)
 
 
+def test_solve_branch_acts_as_shunt_capacitance():
+    # a linear branch of j w C at each harmonic is the same drain as C added to the charge
+    conductance, gain, samples = 0.1, 0.01, 16
+    theta = cycle(samples)
+    gate = np.array([np.cos(theta), -np.cos(theta)])
+
+    def channel(g, v):
+        return conductance * v + gain * g, np.full_like(v, conductance)
+
+    harmonics = samples // 2
+    branch = 1j * W0 * np.arange(harmonics + 1) * 0.05 / W0
+    with_branch = drain.solve(channel, gate, linear_charge(0.05 / W0), ideal_balun(harmonics),
+                              1.8, F0, branch)
+    in_charge = drain.solve(channel, gate, linear_charge(0.1 / W0), ideal_balun(harmonics),
+                            1.8, F0)
+    assert with_branch.drain == pytest.approx(in_charge.drain, abs=1e-9)
+    assert with_branch.port_current == pytest.approx(in_charge.port_current, abs=1e-9)
+    assert with_branch.pout == pytest.approx(in_charge.pout, rel=1e-9)
+
+
+def test_solve_refuses_a_branch_closed_at_dc():
+    def channel(g, v):
+        return 0.1 * v, np.full_like(v, 0.1)
+
+    with pytest.raises(DrainError, match="nil at DC"):
+        drain.solve(channel, np.zeros((2, 16)), linear_charge(1e-13), ideal_balun(8), 1.8, F0,
+                    np.full(9, 0.01))
+
+
 def test_solve_refuses_mismatched_inputs():
     def channel(g, v):
         return 0.1 * v, np.full_like(v, 0.1)
@@ -477,10 +519,12 @@ def driver_waves(t, vdd=1.8, drift=0.0, idd=-0.01):
         "idd": idd + 0.02 * np.cos(theta),
         "vbp": 1.3 + drift * t + 0.8 * np.cos(theta),
         "vbn": 1.3 + drift * t - 0.8 * np.cos(theta),
+        "gp": 0.9 + drift * t + 0.9 * np.cos(theta),
+        "gn": 0.9 + drift * t - 0.9 * np.cos(theta),
     }
 
 
-def write_driver(folder, waves=None, cycles=20, points=64, columns=12):
+def write_driver(folder, waves=None, cycles=20, points=64, columns=16):
     t = np.arange(cycles * points + 1) / (points * F0)
     waves = driver_waves(t) if waves is None else waves(t)
     data = []
@@ -499,6 +543,7 @@ def test_read_drive_known_answer(tmp_path):
     assert drive.gate == pytest.approx(np.array([1.3 + 0.8 * np.cos(theta),
                                                  1.3 - 0.8 * np.cos(theta)]), abs=1e-9)
     assert drive.swing() == pytest.approx(0.8, rel=1e-9)
+    assert drive.coupling == pytest.approx(0.5, rel=1e-6)  # 0.4 V of bias and 0.1 V of swing
 
 
 def test_read_drive_accepts_a_small_drift(tmp_path):
@@ -520,8 +565,8 @@ def test_read_drive_refuses_the_wrong_supply(tmp_path):
 
 
 def test_read_drive_refuses_garbled_runs(tmp_path):
-    write_driver(tmp_path, columns=10)
-    with pytest.raises(DriverError, match="12 finite columns"):
+    write_driver(tmp_path, columns=14)
+    with pytest.raises(DriverError, match="16 finite columns"):
         driver.read_drive(tmp_path, 1.8, F0, 32)
     write_driver(tmp_path, cycles=8)
     with pytest.raises(DriverError, match="shorter than 10 cycles"):
@@ -628,41 +673,59 @@ def test_main_without_signoff_environment_fails(monkeypatch, capsys):
 
 
 def fake_block_runs(tmp_path, monkeypatch, vdd):
-    folders = []
+    calls = {}
 
-    def run(deck, folder, header, netlist, outputs, params=None):
-        folders.append(folder)
+    def run(deck, folder, header, netlist, outputs, params=None, settings=None):
+        calls[folder.name] = (deck.name, params, settings)
         return folder
 
     monkeypatch.setattr(bench.runs, "run", run)
     monkeypatch.setattr(bench, "shunt_side", lambda: 15.0)
-    return bench.block_runs(tmp_path, "header.spice", "netlist.spice", vdd), folders
+    return bench.block_runs(tmp_path, "header.spice", "netlist.spice", vdd), calls
 
 
 def test_block_runs_keep_every_supply_apart(tmp_path, monkeypatch):
-    done, folders = fake_block_runs(tmp_path, monkeypatch, 1.71)
+    done, calls = fake_block_runs(tmp_path, monkeypatch, 1.71)
     assert sorted(name for name in done if name.startswith("driver_")) == [
-        "driver_1.62", "driver_1.71", "driver_1.8", "driver_1.98"]
-    assert len(set(folders)) == len(folders) == 7
+        "driver_1.62", "driver_1.71", "driver_1.8", "driver_1.98", "driver_lp_1.71"]
+    assert len(calls) == len(done) == 11
 
 
 def test_block_runs_keep_a_supply_off_the_10_mv_grid_apart(tmp_path, monkeypatch):
-    _, folders = fake_block_runs(tmp_path, monkeypatch, 1.805)
-    assert len(set(folders)) == len(folders) == 7
+    done, calls = fake_block_runs(tmp_path, monkeypatch, 1.805)
+    assert len(calls) == len(done) == 11
+    assert "driver_lp_1.805" in done
+
+
+def test_block_runs_set_lp_high_in_the_lower_setting_alone(tmp_path, monkeypatch):
+    _, calls = fake_block_runs(tmp_path, monkeypatch, 1.8)
+    assert calls["pa_lp"] == ("pa.sp", None, {"lp": 1})
+    assert calls["pa"] == ("pa.sp", None, None)
+    for name in ("balun", "switch", "driver"):
+        lower = "driver_lp_1.8" if name == "driver" else f"{name}_lp"
+        high = "driver_1.8" if name == "driver" else name
+        assert calls[lower][0] == calls[high][0] and calls[lower][1] == calls[high][1]
+        assert (calls[lower][2], calls[high][2]) == ({"lp": 1}, None)
 
 
 def model_runs(tmp_path, waves=driver_waves):
     done = {}
-    for name in ("balun", "switch"):
+    for name in ("balun", "switch", "balun_lp", "switch_lp"):
         done[name] = tmp_path / name
         done[name].mkdir()
     write_balun(done["balun"], balun_z(bench.SAMPLES // 2))
+    write_balun(done["balun_lp"], balun_z(bench.SAMPLES // 2, c=14.0))
     write_switch(done["switch"])
+    write_switch(done["switch_lp"], current=lambda g, d: 0.3 * iv(g, d))
     for vdd in bench.SUPPLIES:
         folder = tmp_path / f"driver_{vdd:.2f}"
         folder.mkdir()
         done[folder.name] = write_driver(folder, lambda t: waves(t, vdd=vdd), points=128)
+    folder = tmp_path / "driver_lp_1.80"
+    folder.mkdir()
+    done[folder.name] = write_driver(folder, lambda t: waves(t, vdd=1.8, idd=-0.004), points=128)
     done["pa"] = tmp_path / "pa"
+    done["pa_lp"] = tmp_path / "pa_lp"
     return done
 
 
@@ -680,6 +743,45 @@ def test_evaluate_reports_the_error_magnitude_either_way(tmp_path, monkeypatch, 
     assert figures["pout_error_signed_db"] == pytest.approx(-offset_db)
     assert figures["pout_error_db"] == pytest.approx(20.0)
     assert (tmp_path / "model.txt").is_file()
+
+
+def test_evaluate_reports_the_lower_setting_apart(tmp_path, monkeypatch):
+    done = model_runs(tmp_path)
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
+    pa = {"pout_dbm": 10.0, "pae_pct": 40.0, "phase_deg": 0.0, "time_ps": [], "drain_v": [],
+          "gate_v": []}
+    pa_lower = dict(pa, pout_dbm=4.0, pae_pct=20.0)
+    monkeypatch.setattr(bench, "transistor_run",
+                        lambda folder: pa_lower if folder.name == "pa_lp" else pa)
+    figures = bench.evaluate(tmp_path, done, corner)
+    assert figures["pout_lp_err_db"] == pytest.approx(figures["pout_lp_model_dbm"] - 4.0)
+    assert figures["pout_error_signed_db"] == pytest.approx(figures["pout_model_dbm"] - 10.0)
+    assert figures["pout_lp_model_dbm"] != pytest.approx(figures["pout_model_dbm"], abs=0.1)
+
+    # the lower setting's channel is 0.3 of the high setting's, with the drive of its own run
+    assert figures["ron_lp_ohm"] == pytest.approx(figures["ron_ohm"] / 0.3, rel=1e-6)
+    assert figures["pdc_lp_mw"] > 0 and figures["sat_margin_lp"] > 0
+    text = (tmp_path / "model.txt").read_text()
+    assert "HIGH SETTING (LP low)" in text and "LOWER SETTING (LP high)" in text
+    assert "switch width, both segments, um" in text and "switch width, active segment" in text
+
+
+def test_segment_widths_are_read_from_the_cell(tmp_path):
+    (tmp_path / "swcore.spice").write_text(
+        ".subckt swcore DP VBP VBPS VSS\n"
+        "xswp DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5\n"
+        "xswps DP VBPS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5\n"
+        ".ends swcore\n")
+    assert bench.segment_widths(tmp_path) == (40.0, 100.0)
+    text = (tmp_path / "swcore.spice").read_text()
+    (tmp_path / "swcore.spice").write_text(text.replace("xswps DP", "xswps DQ"))
+    with pytest.raises(bench.ModelError, match="not segments of one switch"):
+        bench.segment_widths(tmp_path)
+
+
+def test_segment_widths_of_the_project_cell():
+    active, switched = bench.segment_widths()
+    assert active > 0 and switched > 0
 
 
 # R_ON OF THE WEAKER GATE
@@ -700,8 +802,8 @@ def test_r_on_is_read_at_the_weaker_gate_in_either_order(tmp_path):
 
 @pytest.mark.parametrize("weaker", ["vbp", "vbn"])
 def test_evaluate_reads_r_on_at_the_weaker_gate(tmp_path, monkeypatch, weaker):
-    def waves(t, vdd):
-        found = driver_waves(t, vdd=vdd)
+    def waves(t, vdd, **changes):
+        found = driver_waves(t, vdd=vdd, **changes)
         found[weaker] = found[weaker] - 0.2
         return found
 

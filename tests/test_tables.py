@@ -78,8 +78,9 @@ def test_select_corners_keeps_the_order_asked():
 
 def test_switch_is_characterised_at_the_cell_length(tmp_path):
     (tmp_path / "swcore.spice").write_text(
-        ".subckt swcore DP VBP VSS\n"
-        "xswp DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=0.7 nf=36\n"
+        ".subckt swcore DP VBP VBPS VSS\n"
+        "xswp DP VBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.7 nf=11\n"
+        "xswps DP VBPS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.7 nf=25\n"
         ".ends swcore\n")
     switch = tables.switch_device(tmp_path)
     assert (switch.model, switch.length) == ("nfet_g5v0d10v5", 0.7)
@@ -92,11 +93,19 @@ def test_switch_of_the_project_cell():
     assert (switch.model, switch.length) == ("nfet_g5v0d10v5", 0.5)
 
 
+SWITCHED = "xswps DP G2 S S sky130_fd_pr__nfet_g5v0d10v5 w=125 l=0.5\n"
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt swcore DP\n.ends swcore\n", "no instance xswp"),
-    (".subckt swcore DP\nxswp DP G S S nokit_nfet w=1 l=1\n.ends swcore\n", "not a sky130_fd_pr__"),
-    (".subckt swcore DP\nxswp DP G S S sky130_fd_pr__nfet_g5v0d10v5 w=1\n.ends swcore\n",
-     "no parameter l"),
+    (".subckt swcore DP\nxswp DP G S S sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5\n.ends swcore\n",
+     "no instance xswps"),
+    (".subckt swcore DP\nxswp DP G S S sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.7\n" + SWITCHED
+     + ".ends swcore\n", "differ in model or length"),
+    (".subckt swcore DP\nxswp DP G S S nokit_nfet w=1 l=1\n" + SWITCHED + ".ends swcore\n",
+     "not a sky130_fd_pr__"),
+    (".subckt swcore DP\nxswp DP G S S sky130_fd_pr__nfet_g5v0d10v5 w=1\n" + SWITCHED
+     + ".ends swcore\n", "no parameter l"),
 ])
 def test_switch_cell_that_cannot_be_read_fails(tmp_path, text, message):
     (tmp_path / "swcore.spice").write_text(text)
