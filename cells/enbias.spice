@@ -36,7 +36,7 @@ cw_lpa LPA VSS 10f  $ wire load estimate
 xswitch TOP ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 0.13 V drop at tt; hvt keeps its power-down leakage under 1 nA
 xrdiv TOP VBG VSS sky130_fd_pr__res_high_po w=1 l=5.3  $ 2.1 kohm: about 175 uA at tt, and a VBG source resistance of about 0.6 kohm
 xreplica VBG VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ same L as the switch; at 175 uA its VGS is the switch threshold plus about 0.7 V at tt. With the return switch in series with the load, 0.5 V (5 um) left PAE at slow_hot at 25.0%, and 0.7 V gives 27.1%
-xreplicas VBG VBG rsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ joins in the lower setting (about 0.6 V there), where the higher bias took output power at tt past 7 dBm
+xreplicas VBG VBG rsw VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ joins in the lower setting (about 0.55 V there), where the higher bias took output power at tt past 7 dBm
 xrsw rsw SEGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_vbg VBG VSS 5f  $ wire load estimate
 

@@ -532,13 +532,29 @@ are from ``signoff sim`` on the current netlists and from the balun's own comman
      - The segmented stage of the lower setting does not keep the class-E/F2 waveform as first
        planned.
      - high
-     - Not built in this release; the lower setting is the next part of release 2.
-     - None yet.
+     - Active segment of 11 of 36 fingers (0.31 of the switch), its last driver and coupling MIM
+       split the same way. The transformation changes at the secondary's cold end: a 1600 um
+       nfet_g5v0d10v5 return switch (outsw) grounds RET in the high setting, and its own drain
+       capacitance (0.88 pF extracted) sits in series with the secondary in the lower setting.
+       A bypassed series capacitance at RFOUT was dropped, since its switch's junction undoes the
+       change (doc/failures/lp-series-bypass.md). The shunt MIMs stay connected, so the shunt
+       capacitance and the common-mode termination do not move with the setting, and L_CM need not
+       switch. Every switch off across an RF node is a g5v0d10v5, and RET is biased to VDD
+       through 20 kohm while the lower setting runs.
+     - pa with LP high at every corner (lp_pout, lp_h2, lp_h2_mismatch), change at every corner
+       (lp_change, lp_change_mim, lp_change_gate_max and _min), ``signoff run
+       signoff/outsw.toml`` (ron, coff). Figures in the datasheet.
    * - B4
-     - Only the segmented stage with the predrv scaled can meet the lower setting's targets.
+     - Only the segmented stage can meet the lower setting's targets, and only with the predrv
+       scaled.
      - medium
-     - Not built in this release; as B3.
-     - None yet.
+     - Back-off was not built. predrv's stage 4 and output inverters split with the segment;
+       splitting stage 3 as well cost the high setting 0.5 points of PAE at slow_hot
+       (doc/failures/lp-stage3-split.md). The drivers still take about 6 mW at tt, and the
+       lower setting misses its supply power at tt and its PAE at slow_hot
+       (doc/failures/lp-supply-power.md). The model's candidate table is doc/lower-setting.md.
+     - pa with LP high at tt and slow_hot (lp_pdc and lp_pae, both in signoff/pending as out of
+       reach; lp_pae_tt met), and the model bench (model_pout_lp).
    * - B5
      - signoff cannot sign off a drawn coil on sky130.
      - high
