@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from hunt_switch import budget as equations
-from model import bench, drain, driver, network, runs, switch
+from model import bench, candidates, drain, driver, network, runs, switch
 from model.drain import DrainError
 from model.driver import DriverError
 from model.network import NetworkError
@@ -817,3 +817,56 @@ def test_evaluate_reads_r_on_at_the_weaker_gate(tmp_path, monkeypatch, weaker):
     assert figures["ron_ohm"] == pytest.approx(device.r_on(1.9), rel=1e-6)
     assert figures["ron_ohm"] > 1.1 * device.r_on(2.1)
     assert "R_on at the weaker gate's top (1.90 V)" in (tmp_path / "model.txt").read_text()
+
+
+# LOWER-SETTING CANDIDATES
+
+def candidate_balun():
+    return network.balun_network(candidates.frequencies(), balun_z(candidates.HARMONICS))
+
+
+def test_a_through_two_port_leaves_the_balun():
+    harmonics = candidates.HARMONICS + 1
+    through = candidates.series_shunt(candidate_balun(), np.full(harmonics, 1e9),
+                                      np.zeros(harmonics))
+    assert through.z == pytest.approx(candidate_balun().z, rel=1e-6, abs=1e-6)
+
+
+def test_series_resistor_adds_to_the_output_port():
+    harmonics = candidates.HARMONICS + 1
+    loaded = candidates.series_shunt(candidate_balun(), np.full(harmonics, 1 / 7.0),
+                                     np.zeros(harmonics))
+    expected = balun_z(candidates.HARMONICS)
+    expected[:, 2, 2] += 7.0
+    assert loaded.z == pytest.approx(expected, rel=1e-6, abs=1e-6)
+
+
+def test_mim_branch_is_the_stack_while_the_switch_is_shorted():
+    kit = candidates.KitSwitch(width=100.0, r_on=1e-9, c_off=50e-15)
+    branch, at_switch = candidates.mim_branch(100e-15, kit, True)
+    k = np.arange(candidates.HARMONICS + 1)
+    assert branch == pytest.approx(1j * W0 * k * 100e-15, rel=1e-6)
+    assert np.abs(at_switch).max() < 1e-6
+
+
+def test_mim_branch_off_is_the_stack_in_series_with_the_switch():
+    kit = candidates.KitSwitch(width=100.0, r_on=10.0, c_off=50e-15)
+    branch, at_switch = candidates.mim_branch(100e-15, kit, False)
+    assert branch[0] == 0
+    assert branch[1] == pytest.approx(1j * W0 * 100e-15 * 50e-15 / 150e-15, rel=1e-9)
+    assert at_switch[1] == pytest.approx(100 / 150, rel=1e-9)
+
+
+def test_waveform_inverts_the_phasors():
+    theta = cycle(bench.SAMPLES)
+    wave = np.array([1.0 + 0.5 * np.cos(theta) + 0.2 * np.sin(3 * theta)])
+    assert candidates.waveform(drain.phasors(wave)) == pytest.approx(wave, abs=1e-12)
+
+
+def test_kit_switch_width_for_a_resistance():
+    table = {"vg_v": np.array([0.0, 1.8, 2.5]), "ron_w_ohm_mm": np.array([1e9, 4.0, 3.0]),
+             "cout_w_ff_um": np.array([0.4, 0.5, 0.6])}
+    width = candidates.width_for(2.0, table, 1.8)
+    assert width == pytest.approx(2000.0)
+    kit = candidates.kit_switch(width, table, 1.8)
+    assert (kit.r_on, kit.c_off) == pytest.approx((2.0, 0.8e-12))
