@@ -142,14 +142,22 @@ def figures(model, drive, mims):
     return point
 
 
-def stack_mims(at_switch=None):
-    """Each MIM of the shunt stack: half the drain, or half of what the switch under it leaves.
-    The switch node's DC is taken at VSS, the worst case for the MIMs."""
+def top_share(folder):
+    """The upper shunt MIM's share of the drain's peak in a pa run. The stack's middle carries
+    its wiring and the lower MIM's bottom plate, so the upper MIM takes more than half."""
+    t, wave = measure.load(Path(folder) / "pa.dat", measure.PA_COLUMNS, measure.stop_time("pa"))
+    last = t >= t[-1] - measure.WINDOW_CYCLES / F0
+    return float(np.max(np.abs(wave["dp"] - wave["shp"])[last]) / np.max(np.abs(wave["dp"])[last]))
+
+
+def stack_mims(share, at_switch=None):
+    """The upper MIM of the shunt stack: its share of the drain, or of what the switch under
+    the stack leaves. The switch node's DC is taken at VSS, the worst case for the MIMs."""
     def voltages(steady):
         across = steady.drain
         if at_switch is not None:
             across = across - waveform(drain.phasors(across) * at_switch[None, :])
-        return [float(np.max(np.abs(across))) / 2]
+        return [share * float(np.max(np.abs(across)))]
     return voltages
 
 
@@ -229,8 +237,10 @@ def evaluate(corner, record_folder, out, tables=TABLES):
     lower_drive = driver.interpolate(lower.drives, vdd)
     full, active = high.device, lower.device
     stack = float(np.mean(full.c_shunt))
-    shunt_only = stack_mims()
-    results = {}
+    shares = {"high": top_share(found["pa"]), "lower": top_share(found["pa_lp"])}
+    shunt_only = stack_mims(shares["high"])
+    shunt_lower = stack_mims(shares["lower"])
+    results = {"shares": shares}
 
     def add(name, high_model, lower_model, high_mims, lower_mims, switches, drive=None):
         results[name] = {
@@ -243,9 +253,9 @@ def evaluate(corner, record_folder, out, tables=TABLES):
     results["reference"] = {"high": figures(reference, high_drive, shunt_only)}
 
     add("A", high, lower, both(shunt_only, output_mims(c_block, False, vdd)),
-        both(shunt_only, output_mims(c_block, True, vdd)),
+        both(shunt_lower, output_mims(c_block, True, vdd)),
         {"return switch": f"{return_width:.0f} um, off {1e15 * c_return:.0f} fF"})
-    add("B", reference, Model(bare, active, lower.drives), shunt_only, shunt_only, {})
+    add("B", reference, Model(bare, active, lower.drives), shunt_only, shunt_lower, {})
 
     for ohms in SHUNT_SWITCH_OHMS:
         kit = kit_switch(width_for(ohms, typical, typical_vdd), here, vdd)
@@ -253,21 +263,20 @@ def evaluate(corner, record_folder, out, tables=TABLES):
         off, at_switch = mim_branch(stack, kit, False)
         switch = {"MIM switch": f"{kit.width:.0f} um, {kit.r_on:.1f} ohm, "
                                 f"off {1e15 * kit.c_off:.0f} fF"}
-        for load, (high_balun, lower_balun) in (("no load change", (bare, bare)),
-                                                ("load change", (high.balun, lower.balun))):
-            extra = output_mims(c_block, False, vdd) if load == "load change" else lambda s: []
-            extra_lower = (output_mims(c_block, True, vdd) if load == "load change"
-                           else lambda s: [])
-            name = f"C {ohms:g} ohm, {load}"
+        for changed, (high_balun, lower_balun) in ((False, (bare, bare)),
+                                                   (True, (high.balun, lower.balun))):
+            extra = output_mims(c_block, False, vdd) if changed else lambda s: []
+            extra_lower = output_mims(c_block, True, vdd) if changed else lambda s: []
+            name = f"C{ohms:g}" + ("L" if changed else "")
             add(name, Model(high_balun, without_stack(full), high.drives, branch=on),
                 Model(lower_balun, without_stack(active), lower.drives, branch=off),
-                both(stack_mims(on_share), extra), both(stack_mims(at_switch), extra_lower),
-                dict(switch, **({"return switch": f"{return_width:.0f} um"}
-                                if load == "load change" else {})))
+                both(stack_mims(shares["high"], on_share), extra),
+                both(stack_mims(shares["lower"], at_switch), extra_lower),
+                dict(switch, **({"return switch": f"{return_width:.0f} um"} if changed else {})))
 
     add("D", Model(bypassed_capacitor(bare, c_return, bypass, True), full, high.drives),
         Model(bypassed_capacitor(bare, c_return, bypass, False), active, lower.drives),
-        shunt_only, both(shunt_only, output_mims(None, True, vdd, c_return, bypass.c_off)),
+        shunt_only, both(shunt_lower, output_mims(None, True, vdd, c_return, bypass.c_off)),
         {"bypass switch": f"{bypass.width:.0f} um, {bypass.r_on:.2f} ohm, "
                           f"{1e15 * bypass.c_off:.0f} fF at each terminal",
          "series capacitor": f"{1e15 * c_return:.0f} fF"})
@@ -275,7 +284,7 @@ def evaluate(corner, record_folder, out, tables=TABLES):
     factor, backed = back_off(reference, high_drive, results["A"]["lower"]["pout_dbm"])
     coupling = high_drive.coupling + (1 - factor) * high_drive.swing()
     add("E", reference, reference, shunt_only,
-        lambda steady: [coupling, *shunt_only(steady)],
+        lambda steady: [coupling, *shunt_lower(steady)],
         {"drive factor": f"{factor:.3f}"}, drive=backed)
     return results
 
@@ -294,7 +303,7 @@ ROWS = (("pout_dbm", "Output power, dBm", "{:.2f}"),
 
 
 def table(results):
-    names = [name for name in results if name != "reference"]
+    names = [name for name in results if name not in ("reference", "shares")]
     reference = results["reference"]["high"]
     lines = ["| Lower setting | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for key, title, form in ROWS:
@@ -306,8 +315,10 @@ def table(results):
         f"{results[n]['high']['pae_pct'] - reference['pae_pct']:+.1f}" for n in names) + " |")
     notes = [f"- {n}: " + ", ".join(f"{k} {v}" for k, v in results[n]["switches"].items())
              for n in names if results[n]["switches"]]
+    shares = results["shares"]
     lines += ["", f"High setting with no added switch: {reference['pout_dbm']:.2f} dBm, "
-              f"PAE {reference['pae_pct']:.1f}%.", *notes]
+              f"PAE {reference['pae_pct']:.1f}%. Upper shunt MIM's share of the drain: "
+              f"{shares['high']:.2f} high, {shares['lower']:.2f} lower (pa runs).", *notes]
     return "\n".join(lines) + "\n"
 
 
