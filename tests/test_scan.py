@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+from hunt_switch import measure
 from model import drain, driver, scan, switch
 from model.bench import Model
 from model.drain import DrainError
@@ -70,17 +71,20 @@ def test_bias_step_shifts_both_gates_alone():
 
 # TURN-ON
 
+ABOVE = measure.VBG_ABOVE_VTH
+
+
 def test_thresholds_sit_below_each_gate_mean():
     drive = small_drive(mean=1.2)
-    assert scan.thresholds(drive) == pytest.approx((1.2 - 0.5, 1.2 - 0.5))
+    assert scan.thresholds(drive) == pytest.approx((1.2 - ABOVE, 1.2 - ABOVE))
 
 
 def test_turn_on_drain_known_answer():
-    # the gate rises through mean - 0.5 at sin = -0.5/0.8, where the drain is cos
+    # the gate rises through its mean less the bias at sin = -ABOVE/0.8, where the drain is cos
     theta = cycle()
     gate = 1.0 + 0.8 * np.sin(theta)
     wave = np.cos(theta)
-    answer = math.cos(math.asin(-0.5 / 0.8))
+    answer = math.cos(math.asin(-ABOVE / 0.8))
     value = scan.turn_on_drain(np.array([wave]), np.array([gate]), (None,), F0)
     assert value == pytest.approx(answer, abs=2e-3)
 
@@ -99,7 +103,7 @@ def test_turn_on_drain_takes_the_side_further_from_zero():
     theta = cycle()
     gates = np.array([1.0 + 0.8 * np.sin(theta), 1.0 + 0.8 * np.sin(theta)])
     drains = np.array([0.2 * np.cos(theta), -0.7 * np.cos(theta)])
-    answer = math.cos(math.asin(-0.5 / 0.8))
+    answer = math.cos(math.asin(-ABOVE / 0.8))
     value = scan.turn_on_drain(drains, gates, (None, None), F0)
     assert value == pytest.approx(-0.7 * answer, abs=2e-3)
 
