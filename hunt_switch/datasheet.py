@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import fnmatch
+import hashlib
 import io
 import json
 import math
@@ -26,8 +28,10 @@ from hunt_switch.cells import CELLS  # noqa: E402
 from hunt_switch.tables import TableError, read_corners, select_corners  # noqa: E402
 
 ROOT = CELLS.parent
-CONFIGS = ("hunt_switch", "swcore")
+CONFIGS = ("hunt_switch", "swcore", "outsw")
+OPTIONAL = ("outsw",)  # configurations whose report the datasheet takes when it is present
 TOP = "hunt_switch"
+PENDING = "signoff/pending"
 F0 = 2.44e9
 SECOND_HARMONIC = 2 * F0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -53,6 +57,20 @@ TRANSISTOR_KEYS = ("pout_dbm", "pae_pct", "phase_deg")
 TRACE_KEYS = {"waveform": ("time_ps", "drain_v", "switch_ma", "gate_v"),
               "transistors": ("time_ps", "drain_v", "gate_v")}
 NOT_MEASURED = "not measured"
+PREDATES = "the report's run was made before {} written"  # the row was, or the rows were
+README_START = "<!-- results: written by python3 -m hunt_switch.datasheet --readme -->"
+README_END = "<!-- end of results -->"
+
+# SETTINGS
+HIGH, LOWER, CHANGE = "high", "lower", "change"
+SETTING_TITLES = {HIGH: "High setting (LP low)", LOWER: "Lower setting (LP high)",
+                  CHANGE: "Setting changes (LP toggled both ways with EN high and RF on)"}
+SETTING_WORDS = {HIGH: "high", LOWER: "lower, LP high", CHANGE: "LP toggled"}
+CHANGE_BENCH = "change"
+CHANGE_FIGURES = ("change_ns", "to_low_ns", "to_high_ns", "pout_low_dbm", "pout_high_dbm",
+                  "mim_peak_v", "vg_min_v", "vg_max_v", "ret_min_v", "ret_max_v")
+LOWER_POINT_KEYS = ("pout_dbm", "pae_pct", "drain_efficiency_pct", "pdc_mw")
+LOWER_TRANSISTOR_KEYS = ("pout_dbm", "pae_pct")
 
 
 class DatasheetError(RuntimeError):
@@ -94,10 +112,25 @@ class Row:
     stretch: bool = False
     corners: tuple = ()
     statistic: str = "worst"
+    at: dict = field(default_factory=dict)
 
     @property
     def bench(self):
         return self.figure.split(".")[0]
+
+    @property
+    def setting(self):
+        """The power setting a row is judged in: LP from its at table, else its bench or name."""
+        lp = self.at.get("lp")
+        if isinstance(lp, list):
+            return CHANGE if len(set(lp)) > 1 else (LOWER if lp and float(lp[0]) else HIGH)
+        if lp is not None:
+            return LOWER if float(lp) else HIGH
+        if self.bench == CHANGE_BENCH:
+            return CHANGE
+        if self.name.endswith("_lp") or "_lp_" in self.figure:
+            return LOWER
+        return HIGH
 
     @property
     def has_limit(self):
@@ -127,6 +160,7 @@ class Config:
     corners: list  # dicts from [[corner]]
     benches: dict  # name -> [[bench]] entry
     drawn: list  # cells simulated from their extracted layout
+    layouts: dict = field(default_factory=dict)  # cell -> layout path
 
 
 def read_toml(path):
@@ -160,6 +194,7 @@ def read_config(name, root=ROOT):
     for entry in data.get("spec", []):
         row = Row(**{key: value for key, value in entry.items() if key in fields})
         row.corners = tuple(row.corners)
+        row.at = dict(row.at)
         if row.statistic != "worst":
             raise DatasheetError(f"row {row.name} takes the {row.statistic} of its samples, "
                                  "and the datasheet only picks worst figures")
@@ -167,11 +202,13 @@ def read_config(name, root=ROOT):
     library = data.get("library", {})
     cells = list(library.get("cells", []))
     if library.get("layout"):
-        drawn = cells
+        layouts = {cell: library["layout"].replace("{cell}", cell) for cell in cells}
     else:
-        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+        layouts = {cell["name"]: cell["layout"] for cell in data.get("cell", [])
+                   if cell.get("layout")}
     return Config(name, rows, data.get("corner", []),
-                  {bench["name"]: bench for bench in data.get("bench", [])}, drawn)
+                  {bench["name"]: bench for bench in data.get("bench", [])}, list(layouts),
+                  layouts)
 
 
 # NETLIST SOURCES
@@ -278,13 +315,18 @@ def generated_cells(root=ROOT):
     return found
 
 
+def joined(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
 def source_of(held, drawn):
     held = {cell.lower() for cell in held}
-    drawn = sorted(held & {cell.lower() for cell in drawn})
+    drawn = [cell.lower() for cell in drawn if cell.lower() in held]
     if not drawn:
         return "schematic"
     if held - set(drawn):
-        return f"extracted {', '.join(drawn)}, other blocks schematic"
+        return f"extracted {joined(drawn)}, other blocks schematic"
     return "extracted"
 
 
@@ -302,10 +344,15 @@ class Result:
     values: list = field(default_factory=list)  # (value, where)
     source: str = ""
     fault: str = ""
+    pending: str = ""  # reason of its signoff/pending entry
 
     @property
     def worst(self):
         return min(self.values, key=lambda pair: self.row.margin(pair[0])) if self.values else None
+
+    @property
+    def met(self):
+        return bool(self.values) and self.row.has_limit and self.row.margin(self.worst[0]) >= 0
 
     @property
     def status(self):
@@ -314,7 +361,9 @@ class Result:
         elif not self.row.has_limit:
             word = "measured, no limit"
         else:
-            word = "met" if self.row.margin(self.worst[0]) >= 0 else "missed"
+            word = "met" if self.met else "missed"
+        if self.pending:
+            word = "met, though pending" if self.met else f"unmet, pending ({word})"
         return word + " (stretch)" * self.row.stretch
 
 
@@ -326,6 +375,51 @@ class Report:
     figures: dict
     results: list
     folder: Path
+    changed: list = field(default_factory=list)  # inputs that differ from the run's
+
+
+def read_pending(path=ROOT / PENDING):
+    """Entries of the pending list as {key: reason}."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        found[key] = reason.strip()
+    return found
+
+
+def pending_reason(pending, config, row):
+    """The reason of the pending entry that covers a row of a configuration, or ''."""
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) < 2 or parts[1] != "spec":
+            continue
+        name, item = parts[0], parts[2] if len(parts) > 2 else "*"
+        if (fnmatch.fnmatchcase(config, name) or config.startswith(name + "-")) \
+                and fnmatch.fnmatchcase(row, item):
+            return reason
+    return ""
+
+
+def changed_inputs(data, root=ROOT):
+    """Inputs of a run whose files now differ from the digests that the report holds."""
+    changed = []
+    inputs = data.get("inputs")
+    for name, digest in (inputs.items() if isinstance(inputs, dict) else ()):
+        path = os.path.normpath(name)
+        if path in changed:
+            continue
+        try:
+            now = hashlib.sha256((Path(root) / path).read_bytes()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            changed.append(path)
+    return sorted(changed)
 
 
 def read_json(path, command):
@@ -368,8 +462,9 @@ def read_values(path, rows, command):
     return values
 
 
-def read_report(folder, config, root=ROOT):
+def read_report(folder, config, root=ROOT, pending=None):
     folder = Path(folder)
+    pending = read_pending(Path(root) / PENDING) if pending is None else pending
     command = signoff_command(config.name)
     data = read_json(folder / "report.json", command)
     if not isinstance(data, dict) or not isinstance(data.get("checks"), dict) \
@@ -380,6 +475,12 @@ def read_report(folder, config, root=ROOT):
                       f"not {config.name}", command)
     figures = {name: entry.get("value") if isinstance(entry, dict) else entry
                for name, entry in data.get("figures", {}).items()}
+
+    # a run made before a cell was drawn simulated its schematic, and its inputs say so
+    inputs = {os.path.normpath(name) for name in data.get("inputs") or {}}
+    if inputs and config.layouts:
+        config = replace(config, drawn=[cell for cell in config.drawn
+                                        if os.path.normpath(config.layouts[cell]) in inputs])
     values = read_values(folder / "spec" / "values.csv", config.rows, command)
 
     spec = data["checks"].get("spec", {})
@@ -400,12 +501,18 @@ def read_report(folder, config, root=ROOT):
             raise garbled(folder, f"row {row.name} has a figure in report.json and none in "
                           "spec/values.csv, so they come from different runs", command)
         if not result.values:
-            item = items.get(row.name, {})
-            result.fault = item.get("text", "")
-            if item.get("pending"):
-                result.fault += f" (listed as pending: {item['pending']})"
+            item = items.get(row.name)
+            if item is None and items:
+                result.fault = PREDATES.format("the row was")
+            else:
+                item = item or {}
+                result.fault = item.get("text", "")
+                if item.get("pending"):
+                    result.fault += f" (listed as pending: {item['pending']})"
+        result.pending = pending_reason(pending, config.name, row.name)
         results.append(result)
-    return Report(config, str(data["verdict"]), data["checks"], figures, results, folder)
+    return Report(config, str(data["verdict"]), data["checks"], figures, results, folder,
+                  changed_inputs(data, root))
 
 
 # MODEL BENCH
@@ -459,6 +566,14 @@ def read_model(folder, corner):
         need(len({len(traces[key]) for key in keys}) == 1 and len(traces[keys[0]]) > 1,
              f"{group} traces are empty or of unequal length")
     need(isinstance(data["runs"], dict), "runs is not a table")
+    lower = data.get("lower")
+    if lower is not None:
+        need(isinstance(lower, dict) and isinstance(lower.get("parameters"), list)
+             and isinstance(lower.get("point"), dict)
+             and all(key in lower["point"] for key in LOWER_POINT_KEYS)
+             and isinstance(lower.get("transistors"), dict)
+             and all(key in lower["transistors"] for key in LOWER_TRANSISTOR_KEYS),
+             "lower lacks its parameters, point or transistor figures")
     return data
 
 
@@ -600,6 +715,28 @@ def read_balun_bench(report, corners):
     return figures
 
 
+def read_change_bench(report):
+    """Figures of the change bench at each corner where its row was measured."""
+    command = signoff_command(report.config.name)
+    corners = []
+    for result in report.results:
+        if result.row.bench == CHANGE_BENCH:
+            corners += [corner_of(where) for _, where in result.values]
+    recorded = {corner_of(where): value for result in report.results
+                if result.row.figure == f"{CHANGE_BENCH}.change_ns"
+                for value, where in result.values}
+    figures = {}
+    for corner in dict.fromkeys(corners):
+        path = report.folder / "spec" / CHANGE_BENCH / corner / "post.log"
+        found = read_printed(path, CHANGE_FIGURES, command)
+        if corner in recorded and not math.isclose(found["change_ns"], recorded[corner],
+                                                   rel_tol=1e-5):
+            raise garbled(path, f"change_ns {found['change_ns']:g} at {corner} is not the figure "
+                          "of spec/values.csv, so they come from different runs", command)
+        figures[corner] = found
+    return figures
+
+
 def check_balun_netlist(report, geometry=None):
     """The report's balun netlist must be the one that the drawn geometry gives now."""
     command = signoff_command(report.config.name)
@@ -621,7 +758,7 @@ def figure():
     return plt.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
 
 
-def save(fig, path):
+def save(fig, path, software=GENERATOR):
     fig.tight_layout()
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=PLOT_DPI)
@@ -629,7 +766,7 @@ def save(fig, path):
 
     # a palette of 64 colours keeps each plot well under 60 KB
     info = PngInfo()
-    info.add_text("Software", GENERATOR)
+    info.add_text("Software", software)
     with Image.open(buffer) as image:
         image.convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)
 
@@ -710,15 +847,24 @@ def relative(path, start):
     return Path(os.path.relpath(Path(path).resolve(), Path(start).resolve())).as_posix()
 
 
+def corner_of(where):
+    return where.split()[0] if where else where
+
+
+def shown_where(where):
+    """Where a figure was taken, without the LP setting, which its table or run names."""
+    return " ".join(word for word in where.split() if not word.startswith("lp="))
+
+
 def where_text(result):
     if not result.values:
         return ""
     if not result.row.has_limit:
         least, greatest = min(result.values), max(result.values)
         if least[1] == greatest[1]:
-            return least[1]
-        return f"least at {least[1]}, greatest at {greatest[1]}"
-    return result.worst[1]
+            return shown_where(least[1])
+        return f"least at {shown_where(least[1])}, greatest at {shown_where(greatest[1])}"
+    return shown_where(result.worst[1])
 
 
 def figure_text(result):
@@ -731,13 +877,37 @@ def figure_text(result):
     return f"{number(result.worst[0])}{unit}"
 
 
+def setting_clause(row):
+    return {LOWER: " with LP high", CHANGE: ", LP toggled both ways"}.get(row.setting, "")
+
+
 def run_text(report, result):
     command = signoff_command(report.config.name)
+    row = result.row
     if not result.values:
         return command
-    if not result.row.has_limit:
-        return f"{command}, {result.row.bench} at every corner"
-    return f"{command}, {result.row.bench} at {result.worst[1]}"
+    if not row.has_limit:
+        where = "every corner" if not row.corners else f"{joined(row.corners)}"
+        return f"{command}, {row.bench} at {where}{setting_clause(row)}"
+    return f"{command}, {row.bench} at {corner_of(result.worst[1])}{setting_clause(row)}"
+
+
+def grouped(results):
+    """Results by setting, in the order high, lower, change; one group when all are high."""
+    groups = {setting: [result for result in results if result.row.setting == setting]
+              for setting in SETTING_TITLES}
+    return {setting: found for setting, found in groups.items() if found}
+
+
+def stale_text(report):
+    if not report.changed:
+        return []
+    shown = report.changed[:8]
+    more = len(report.changed) - len(shown)
+    names = joined([f"`{name}`" for name in shown] + ([f"{more} more"] if more > 0 else []))
+    return [f"That run was made on inputs that have changed since: {names}. Its figures are "
+            f"those of the earlier inputs until `{signoff_command(report.config.name)}` is run "
+            "again.", ""]
 
 
 def results_section(reports):
@@ -748,21 +918,33 @@ def results_section(reports):
                   "given with its worst figure over the corners it names and the corner where "
                   "that figure occurs, and a row without a limit by its range. Stretch rows are marked "
                   "and gate nothing.", ""]
-        rows = []
-        for result in report.results:
-            rows.append([result.row.name, result.row.about or result.row.name, result.row.limit(),
-                         figure_text(result), where_text(result), result.status, result.source,
-                         run_text(report, result)])
-        lines += table(["Row", "Parameter", "Limit", "Worst", "Where", "Status", "Source", "Run"],
-                       rows)
+        lines += stale_text(report)
+        groups = grouped(report.results)
+        header = ["Row", "Parameter", "Limit", "Worst", "Where", "Status", "Source", "Run"]
+        for setting, results in groups.items():
+            if len(groups) > 1 or setting != HIGH:
+                lines += [f"### {SETTING_TITLES[setting]}", ""]
+                if setting == LOWER:
+                    lines += ["Every figure of this table was made with LP high, the benches "
+                              "taking `lp=1`.", ""]
+                elif setting == CHANGE:
+                    lines += ["The change bench holds EN high with the carrier applied and "
+                              "toggles LP low to high and back.", ""]
+            rows = [[result.row.name, result.row.about or result.row.name, result.row.limit(),
+                     figure_text(result), where_text(result), result.status, result.source,
+                     run_text(report, result)] for result in results]
+            lines += table(header, rows) + [""]
         missed = [result.row.name + " (stretch)" * result.row.stretch
                   for result in report.results if result.status.startswith("missed")]
-        lines += ["", f"Missed: {', '.join(missed)}." if missed else "No row is missed."]
-        unmeasured = [result for result in report.results if not result.values]
+        lines += [f"Missed: {', '.join(missed)}." if missed else "No row is missed."]
+        unmeasured = unmeasured_lines(report.results)
         if unmeasured:
-            lines += [""] + [f"- {result.row.name} was not measured: "
-                             f"{result.fault or 'the report gives no reason'}."
-                             for result in unmeasured]
+            lines += [""] + unmeasured
+        pending = [result for result in report.results if result.pending]
+        if pending:
+            lines += ["", f"Rows that stand in `{PENDING}`, with the reason given there:", ""]
+            lines += [f"- {result.row.name} is {result.status}: {result.pending}"
+                      for result in pending]
         checks = [[check, entry.get("status", "")] for check, entry in report.checks.items()
                   if isinstance(entry, dict)]
         lines += ["", f"Checks of `{signoff_command(name)}`:", ""]
@@ -784,28 +966,21 @@ def split_condition(name):
     return (found[1], found[2]) if found else (name, "")
 
 
-def model_section(models, top, plots):
-    corners = list(models)
-    runs = ", ".join(f"`{model_command(name)}`" for name in corners)
-    lines = ["## Model", "",
-             "The Python model of the output stage is fitted at each corner to the switch, driver "
-             "and balun runs of that corner, and then compared with the pa run of the same "
-             f"model bench on the transistors ({top}). It was run by {runs}, and each column "
-             "below comes from the run of its corner. Figures of the model are tagged `model`, "
-             "and each parameter names the run it was fitted to.", "",
-             "### Fitted parameters", ""]
+def parameter_table(parameters):
+    """Fitted parameters, a column a corner, from {corner: [parameter] or None}."""
+    corners = list(parameters)
     # a condition in parentheses, such as the gate's top voltage, differs from corner to corner
-    labels = {name: [split_condition(p["name"]) for p in data["parameters"]]
-              for name, data in models.items()}
+    labels = {name: [split_condition(p["name"]) for p in found or []]
+              for name, found in parameters.items()}
     rows = []
     for label in dict.fromkeys(label for found in labels.values() for label, _ in found):
         cells, runs, unit = [], [], ""
-        for name, data in models.items():
+        for name, found in parameters.items():
             index = next((i for i, (other, _) in enumerate(labels[name]) if other == label), None)
             if index is None:
                 cells.append(NOT_MEASURED)
                 continue
-            parameter = data["parameters"][index]
+            parameter = found[index]
             condition = labels[name][index][1]
             text = number(scalar(parameter["value"]))
             cells.append(f"{text} ({condition})" if condition and is_number(parameter["value"])
@@ -816,7 +991,68 @@ def model_section(models, top, plots):
         runs = list(dict.fromkeys(runs))
         words = " and ".join(runs) + (" runs" if len(runs) > 1 else " run")
         rows.append([label, unit, *cells, f"model, from the {words}"])
-    lines += table(["Parameter", "Unit", *corners, "Source"], rows)
+    return table(["Parameter", "Unit", *corners, "Source"], rows)
+
+
+def lower_model_lines(models, top):
+    corners = list(models)
+    lacking = [name for name, data in models.items() if "lower" not in data]
+    lines = ["### Lower setting", "",
+             "The lower setting's model is fitted to the switch, driver and balun runs of the same "
+             "model bench with LP high, and compared with its pa run with LP high.", ""]
+    if lacking:
+        plural = len(lacking) > 1
+        commands = joined(f"`{model_command(name)}`" for name in lacking)
+        lines += [f"The record{'s' * plural} of {joined(lacking)} {'hold' if plural else 'holds'} "
+                  "no lower setting, because the model did not take one when "
+                  f"{'they were' if plural else 'it was'} made. {commands} "
+                  f"{'renew them' if plural else 'renews it'}.", ""]
+    if len(lacking) == len(corners):
+        return lines
+    lines += parameter_table({name: data.get("lower", {}).get("parameters")
+                              for name, data in models.items()})
+
+    def cell(data, group, key):
+        lower = data.get("lower")
+        return number(scalar(lower[group][key])) if lower else NOT_MEASURED
+
+    def error(data):
+        lower = data.get("lower")
+        if not lower:
+            return NOT_MEASURED
+        return number(scalar(lower["point"]["pout_dbm"]) - scalar(lower["transistors"]["pout_dbm"]))
+
+    rows = [["output power, model", "dBm", *(cell(d, "point", "pout_dbm") for d in models.values()),
+             "model"],
+            ["drain efficiency, model", "%",
+             *(cell(d, "point", "drain_efficiency_pct") for d in models.values()), "model"],
+            ["PAE, model", "%", *(cell(d, "point", "pae_pct") for d in models.values()), "model"],
+            ["total supply power, model", "mW",
+             *(cell(d, "point", "pdc_mw") for d in models.values()), "model"],
+            ["output power, transistors", "dBm",
+             *(cell(d, "transistors", "pout_dbm") for d in models.values()), top],
+            ["PAE, transistors", "%",
+             *(cell(d, "transistors", "pae_pct") for d in models.values()), top],
+            ["output power error, model less transistors", "dB",
+             *(error(d) for d in models.values()), "model"]]
+    lines += ["", "At each corner's own supply, with LP high:", ""]
+    lines += table(["Figure", "Unit", *corners, "Source"], rows)
+    return lines + [""]
+
+
+def model_section(models, top, plots):
+    corners = list(models)
+    runs = ", ".join(f"`{model_command(name)}`" for name in corners)
+    lines = ["## Model", "",
+             "The Python model of the output stage is fitted at each corner to the switch, driver "
+             "and balun runs of that corner, and then compared with the pa run of the same "
+             f"model bench on the transistors ({top}). It was run by {runs}, and each column "
+             "below comes from the run of its corner. Figures of the model are tagged `model`, "
+             "and each parameter names the run it was fitted to.", "",
+             "The tables are of the high setting down to the plots, and the lower setting "
+             "follows.", "",
+             "### Fitted parameters", ""]
+    lines += parameter_table({name: data["parameters"] for name, data in models.items()})
 
     lines += ["", "### Figures at each corner's own supply", ""]
     labels = [("output power, model", "pout_model_dbm", "dBm", "model"),
@@ -866,7 +1102,7 @@ def model_section(models, top, plots):
               "One cycle of the drain DP and gate VBP at tt, from the pa run on the transistors "
               "and from the model.", "",
               f"![Output phase against supply]({plots['ampm']})", ""]
-    return lines
+    return lines + lower_model_lines(models, top)
 
 
 def wake_section(report):
@@ -874,18 +1110,20 @@ def wake_section(report):
     corners = [corner["name"] for corner in report.config.corners]
     lines = ["## Wake-up and power-down", "",
              "The figures below are the rows of the wake, RF-gap, sleep, start-up and power-down "
-             f"benches at every corner of `{signoff_command(report.config.name)}`.", ""]
+             f"benches at every corner of `{signoff_command(report.config.name)}`. The rows of "
+             "the lower setting run the same benches with LP high and name fewer corners.", ""]
     rows = []
     for result in results:
-        found = dict((where, value) for value, where in result.values)
+        found = dict((corner_of(where), value) for value, where in result.values)
         cells = [number(found[corner]) if corner in found else
                  ("not run" if result.row.corners and corner not in result.row.corners
                   else NOT_MEASURED)
                  for corner in corners]
-        rows.append([result.row.about or result.row.name, result.row.unit, result.row.limit(),
-                     *cells, result.source,
-                     f"{signoff_command(report.config.name)}, {result.row.bench}"])
-    header = ["Parameter", "Unit", "Limit", *corners, "Source", "Run"]
+        rows.append([result.row.about or result.row.name, SETTING_WORDS[result.row.setting],
+                     result.row.unit, result.row.limit(), *cells, result.source,
+                     f"{signoff_command(report.config.name)}, {result.row.bench}"
+                     f"{setting_clause(result.row)}"])
+    header = ["Parameter", "Setting", "Unit", "Limit", *corners, "Source", "Run"]
     return lines + table(header, rows) + [""]
 
 
@@ -902,7 +1140,8 @@ def cm_section(curves, reports, plots):
         for result in report.results:
             if result.row.bench == "cm":
                 peaks[(report.config.name, result.row.name)] = (
-                    dict((where, value) for value, where in result.values), result.source,
+                    dict((corner_of(where), value) for value, where in result.values),
+                    result.source,
                     result.row.corners)
     rows = []
     for name, (frequency, impedance) in curves.items():
@@ -1079,46 +1318,132 @@ def balun_section(drawn, bench, report, corners):
     return lines + [""]
 
 
-def layout_section(report, picture, out, wiring, balun_picture=None):
-    checks = report.checks
-    command = signoff_command(report.config.name)
-
-    def figure_of(key, unit):
-        value = report.figures.get(key)
-        return f"{number(value)} {unit}" if is_number(value) else NOT_MEASURED
-
-    def items(check):
-        entry = checks.get(check, {})
-        texts = "; ".join(f"{item.get('name')}: {item.get('text')}"
-                          for item in entry.get("items", []))
-        return f"{entry.get('status', 'not run')}" + (f" ({texts})" if texts else "")
-
-    drawn = report.config.drawn
-    blocks = ", ".join(drawn) + " and the balun" * (balun_picture is not None)
+def layout_section(report, picture, out, wiring, balun_picture=None, others=(), absent=()):
+    """Layout figures of the drawn blocks, one report a block; absent names configurations
+    whose report was not found."""
+    reports = [report, *others]
+    drawn = [cell for found in reports for cell in found.config.drawn]
+    blocks = joined(drawn + ["the balun"] * (balun_picture is not None))
     verb = "blocks are" if balun_picture is not None or len(drawn) > 1 else "block is"
+    commands = joined(f"`{signoff_command(found.config.name)}`" for found in reports)
     lines = ["## Layout", "",
-             f"The drawn {verb} {blocks}. The figures of {', '.join(drawn)} come from "
-             f"`{command}` and are tagged `extracted`, except the switch wiring resistance. The "
+             f"The drawn {verb} {blocks}. The figures of {joined(drawn)} come from "
+             f"{commands} and are tagged `extracted`, except the switch wiring resistance. The "
              "extraction holds capacitance only, so that figure is estimated from the drawn "
              "squares.", ""]
+    lines += [f"`{signoff_command(name)}` has no report, so the figures of its block are "
+              "missing here." for name in absent] + [""] * bool(absent)
     rows = []
-    for cell in drawn:
-        rows += [[f"{cell} area", figure_of(f"{cell}.area_um2", "um2"), f"{command}, lvs"],
-                 [f"{cell} extracted wiring capacitance", figure_of(f"{cell}.wiring_fF", "fF"),
-                  f"{command}, pex"]]
-    rows.append(wiring_row(wiring))
-    rows += [["DRC", items("drc"), f"{command}, drc"], ["LVS", items("lvs"), f"{command}, lvs"]]
+    for found in reports:
+        command = signoff_command(found.config.name)
+
+        def figure_of(key, unit):
+            value = found.figures.get(key)
+            return f"{number(value)} {unit}" if is_number(value) else NOT_MEASURED
+
+        def items(check):
+            entry = found.checks.get(check, {})
+            texts = "; ".join(f"{item.get('name')}: {item.get('text')}"
+                              for item in entry.get("items", []))
+            return f"{entry.get('status', 'not run')}" + (f" ({texts})" if texts else "")
+
+        for cell in found.config.drawn:
+            rows += [[f"{cell} area", figure_of(f"{cell}.area_um2", "um2"), f"{command}, lvs"],
+                     [f"{cell} extracted wiring capacitance", figure_of(f"{cell}.wiring_fF", "fF"),
+                      f"{command}, pex"]]
+        if found is report:
+            rows.append(wiring_row(wiring))
+        name = joined(found.config.drawn)
+        rows += [[f"{name} DRC", items("drc"), f"{command}, drc"],
+                 [f"{name} LVS", items("lvs"), f"{command}, lvs"]]
     lines += table(["Figure", "Value", "Run"], rows)
     lines += [""]
     if balun_picture is None:
         return lines + [f"![{drawn[0]} layout]({relative(picture, out.parent)})", ""]
-    lines += ["The balun is drawn from its geometry and is not extracted; its figures are under "
-              "Output balun. The two pictures are drawn by `make plot` (`layout/plot.py`) from "
-              "the GDS of `layout/swcore.py` and `layout/balun.py`, at their own scales.", ""]
+    lines += ["The balun is drawn from its geometry and is not extracted, and its figures are "
+              "under Output balun. The two pictures are drawn by `make plot` (`layout/plot.py`) from "
+              "the GDS of `layout/swcore.py` and `layout/balun.py`, at their own scales."
+              + " outsw is not pictured." * ("outsw" in drawn), ""]
     lines += table([drawn[0], "balun"],
                    [[f"![{drawn[0]} layout]({relative(picture, out.parent)})",
                      f"![balun layout]({relative(balun_picture, out.parent)})"]])
     return lines + [""]
+
+
+def device_value(cell, instance, key, root=ROOT):
+    """A parameter of one device of a cell netlist, as a number."""
+    path = Path(root) / "cells" / f"{cell}.spice"
+    for line in spice_lines(path):
+        words = line.split()
+        if words[0].lower() == instance:
+            for word in words:
+                name, _, value = word.partition("=")
+                if name.lower() == key:
+                    return float(value)
+    raise DatasheetError(f"{path}: no {key} on {instance}")
+
+
+def lower_section(report, change, supply=None, plot=None, root=ROOT):
+    command = signoff_command(report.config.name)
+    active = device_value("swcore", "xswp", "nf", root)
+    switched = device_value("swcore", "xswps", "nf", root)
+    width = device_value("outsw", "xret", "w", root)
+    lines = ["## Lower setting", "",
+             "LP high with EN high selects the lower setting. enbias then takes SEGA low, which "
+             f"stops the switched segment of each swcore half ({switched:g} of its "
+             f"{active + switched:g} fingers) and its share of predrv's last rail stage and "
+             "output inverters, and clamps that segment's gates to VSS. Its drain capacitance "
+             "stays on the drains, so the shunt capacitance is the same in both settings. A bias "
+             "replica joins in enbias and lowers the switch gate bias. The "
+             f"{width:g} um return switch of outsw opens, so its drain capacitance sits in series "
+             "with the balun's secondary and raises the load that each drain sees, and RET rests "
+             "at VDD through its bias resistor while RFOUT stays AC-coupled through the DC "
+             "block. LP is ignored in power-down and is static within a burst. It may change "
+             "with EN high and the carrier applied, which the change bench checks.", ""]
+    source = bench_source(report.config, CHANGE_BENCH)
+    lines += ["The change bench toggles LP low to high and then back with EN high and the "
+              "carrier applied. Its times run from LP's edge to the output within 1 dB of the "
+              "new setting's final power, and its voltages are the extremes over both changes. "
+              f"Source: {source}, `{command}`, {CHANGE_BENCH} at each corner.", ""]
+    if change:
+        labels = [("LP rising, to within 1 dB", "to_low_ns", "ns"),
+                  ("LP falling, to within 1 dB", "to_high_ns", "ns"),
+                  ("slower of the two", "change_ns", "ns"),
+                  ("output power, lower setting", "pout_low_dbm", "dBm"),
+                  ("output power, high setting", "pout_high_dbm", "dBm"),
+                  ("largest MIM voltage", "mim_peak_v", "V"),
+                  ("lowest switch gate voltage", "vg_min_v", "V"),
+                  ("highest switch gate voltage", "vg_max_v", "V"),
+                  ("lowest voltage on RET", "ret_min_v", "V"),
+                  ("highest voltage on RET", "ret_max_v", "V")]
+        corners = list(change)
+        lines += table(["Figure", "Unit", *corners],
+                       [[label, unit, *(number(change[corner][key]) for corner in corners)]
+                        for label, key, unit in labels])
+        lines += [""]
+    else:
+        lines += [f"The report holds no run of the change bench, so its figures are "
+                  f"{NOT_MEASURED}.", ""]
+    if supply is not None:
+        lines += [f"Output power and PAE against supply in both settings at tt are recorded in "
+                  f"[{Path(supply).name}]({supply}) by `python3 -m hunt_switch.sweeps supply`, "
+                  "which is run outside CI on extracted swcore and outsw with the other blocks as "
+                  "schematics."]
+        if plot is not None:
+            lines += ["", f"![Output power and PAE against supply, both settings]({plot})"]
+        lines += [""]
+    return lines
+
+
+def open_items_section(pending):
+    lines = ["## Open items", ""]
+    if not pending:
+        return lines + [f"`{PENDING}` is empty.", ""]
+    lines += [f"Every item of `{PENDING}`, with its reason. An item keyed CONFIGURATION:CHECK "
+              "belongs to that configuration's sign-off, and the others are the project's own.",
+              ""]
+    return lines + table(["Item", "Reason"], [[key, reason] for key, reason in pending.items()]) \
+        + [""]
 
 
 def corners_section(config):
@@ -1133,7 +1458,8 @@ def corners_section(config):
 
 
 def write_document(out, reports, models, budget_text, wiring, curves, picture, plots,
-                   balun=None, balun_picture=None):
+                   balun=None, balun_picture=None, change=None, pending=None, sweep=None,
+                   absent=()):
     top = reports[0]
     links = {name: relative(path, out.parent) for name, path in plots.items()}
     supplies = [corner["vdd"] for corner in top.config.corners]
@@ -1150,27 +1476,39 @@ def write_document(out, reports, models, budget_text, wiring, curves, picture, p
              "The self-biased inverter inbuf squares the carrier, predrv splits it into two "
              "complementary rails, and swcore drives a pseudo-differential nfet_g5v0d10v5 switch "
              f"pair through MIM coupling capacitors. {balun_words} combines the drains into "
-             "50 ohm, and its common-mode inductance opens the drains at 2f0. enbias gates the supplies "
-             "and biases the switch gates. The pa bench drives RFIN from a 50 ohm source with "
-             "0 dBm available at f0 and holds EN high.", "",
+             "50 ohm, and its common-mode inductance opens the drains at 2f0. outsw returns the "
+             "balun's secondary to VSS and AC-couples RFOUT. enbias gates the supplies, selects "
+             "the power setting and biases the switch gates. The pa bench drives RFIN from a "
+             "50 ohm source with 0 dBm available at f0 and holds EN high.", "",
+             "The IP has two power settings. LP low selects the high setting, where every switch "
+             "finger runs and the secondary is grounded. LP high selects the lower setting, where "
+             "only the active segment of the switch runs and the return switch opens, which raises "
+             "the load at the drains. The lower setting is described under Lower setting, and "
+             "every figure taken in it is marked as made with LP high.", "",
              "| Port | Function |", "|---|---|",
              "| RFIN | carrier input |", "| EN | enable, high for operation |",
-             "| RFOUT | output into 50 ohm |", f"| VDD | supply, {supply} V |",
+             "| LP | lower power setting, 1.8 V CMOS, high for the lower setting, static within a "
+             "burst, ignored in power-down |",
+             "| RFOUT | output into 50 ohm, AC-coupled |", f"| VDD | supply, {supply} V |",
              "| VSS | ground |", "",
              "Every figure is tagged with its source. `model` is the Python model of the output "
              "stage, `schematic` a bench of schematic netlists alone, and `extracted` the C-only "
-             f"extraction of {', '.join(top.config.drawn)}. The benches that hold it are tagged "
-             f"with it and with the other blocks as schematics. `{GENERATED}` is a bench of the "
-             "balun alone on its netlist generated from the drawn geometry, and "
-             f"`{DRAWN_GEOMETRY}` a figure that the project's own code computes from the geometry "
-             "that the layout draws.", ""]
-    lines += table(["Bench", "Source"],
-                   [[bench, bench_source(top.config, bench)] for bench in top.config.benches])
+             f"extraction of {joined(top.config.drawn)}. The benches that hold them are tagged "
+             "with the extracted cells they hold and with the other blocks as schematics. "
+             f"`{GENERATED}` is a bench of the balun alone on its netlist generated from the drawn "
+             f"geometry, and `{DRAWN_GEOMETRY}` a figure that the project's own code computes "
+             "from the geometry that the layout draws.", ""]
+    rows = [[f"`{signoff_command(report.config.name)}`", bench,
+             bench_source(report.config, bench) if "deck" in entry or bench == "model"
+             else command_source(report.config, bench)]
+            for report in reports for bench, entry in report.config.benches.items()]
+    lines += table(["Run", "Bench", "Source"], rows)
     lines += [""]
     lines += corners_section(top.config)
     if balun is not None:
         lines += process_section(balun[0])
     lines += results_section(reports)
+    lines += lower_section(top, change or {}, *(sweep or (None, None)))
     lines += model_section(models, command_source(top.config, "model"), links)
     lines += ["## Efficiency budget", "",
               "`make budget` (`python3 -m hunt_switch.budget --tables build/tables`) evaluates "
@@ -1182,23 +1520,96 @@ def write_document(out, reports, models, budget_text, wiring, curves, picture, p
     lines += cm_section(curves, reports, links)
     if balun is not None:
         lines += balun_section(*balun, top, [corner["name"] for corner in top.config.corners])
-    lines += layout_section(reports[1], picture, out, wiring, balun_picture)
+    lines += layout_section(reports[1], picture, out, wiring, balun_picture, reports[2:], absent)
+    lines += open_items_section(read_pending() if pending is None else pending)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")
 
 
 # MAIN
 
-def build(signoff, model, tables, extracted, picture, out, plots, balun_picture, root=ROOT):
+def read_reports(signoff, root=ROOT, pending=None):
+    """Reports of every configuration, and the optional ones that have none."""
+    reports, absent = [], []
+    for name in CONFIGS:
+        if name in OPTIONAL and not (Path(signoff) / name / "report.json").is_file():
+            absent.append(name)
+            continue
+        reports.append(read_report(Path(signoff) / name, read_config(name, root), root, pending))
+    return reports, absent
+
+
+def unmeasured_lines(results):
+    """Rows without a figure, those that share a reason on one line."""
+    reasons = {}
+    for result in results:
+        if not result.values and not result.pending:
+            reason = result.fault or "the report gives no reason"
+            reasons.setdefault(reason, []).append(result.row.name)
+    lines = []
+    for reason, names in reasons.items():
+        plural = len(names) > 1
+        if plural and reason == PREDATES.format("the row was"):
+            reason = PREDATES.format("the rows were")
+        lines.append(f"- {joined(names)} {'were' if plural else 'was'} not measured: {reason}.")
+    return lines
+
+
+def readme_lines(reports, absent=()):
+    """The README's results: every row of every report, with its setting, source and run."""
+    lines = []
+    for report in reports:
+        name = report.config.name
+        settings = len(grouped(report.results)) > 1
+        lines += [f"From `{signoff_command(name)}`, which ended SIGNOFF {report.verdict}. The "
+                  "worst figure over the row's corners is given with its corner, and a row without "
+                  "a limit by its range."
+                  + " Rows of the lower setting were run with LP high." * settings, ""]
+        lines += stale_text(report)
+        rows = []
+        for result in report.results:
+            row = result.row
+            rows.append([row.name, row.about.split(";")[0] or row.name,
+                         *[SETTING_WORDS[row.setting]] * settings, row.limit(),
+                         figure_text(result), where_text(result), result.source, result.status])
+        lines += table(["Row", "Parameter", *["Setting"] * settings, "Limit", "Worst", "Corner",
+                        "Source", "Status"], rows) + [""]
+        pending = [result for result in report.results if result.pending]
+        if pending:
+            lines += [f"Rows that stand in `{PENDING}`, with the reason given there:", ""]
+            lines += [f"- {result.row.name}: {result.pending}" for result in pending] + [""]
+        unmeasured = unmeasured_lines(report.results)
+        if unmeasured:
+            lines += unmeasured + [""]
+    lines += [f"`{signoff_command(name)}` has no report yet." for name in absent]
+    return lines
+
+
+def write_readme(path, lines):
+    """Replace the lines between the README's result markers."""
+    path = Path(path)
+    text = path.read_text()
+    start, end = text.find(README_START), text.find(README_END)
+    if start < 0 or end < start:
+        raise DatasheetError(f"{path}: no lines {README_START} and {README_END} around the "
+                             "results")
+    body = "\n".join(lines).strip()
+    path.write_text(text[:start + len(README_START)] + "\n\n" + body + "\n\n" + text[end:])
+
+
+def build(signoff, model, tables, extracted, picture, out, plots, balun_picture, root=ROOT,
+          supply=None):
     """Read every input, then write the document and its plots."""
     signoff, model, out, plots = Path(signoff), Path(model), Path(out), Path(plots)
-    configs = [read_config(name, root) for name in CONFIGS]
-    reports = [read_report(signoff / config.name, config, root) for config in configs]
+    pending = read_pending(Path(root) / PENDING)
+    reports, absent = read_reports(signoff, root, pending)
+    configs = [report.config for report in reports]
     corners = configs[0].corners
     names = [corner["name"] for corner in corners]
     drawn = read_drawn_balun(names)
     check_balun_netlist(reports[0], drawn.shape)
     bench = read_balun_bench(reports[0], names)
+    change = read_change_bench(reports[0])
     models = {corner["name"]: read_model(model, corner) for corner in corners}
     curves = {corner["name"]: read_cm(signoff / TOP, corner["name"]) for corner in corners}
     budget_text = read_budget(tables, extracted, root / "signoff" / f"{TOP}.limits.toml")
@@ -1213,8 +1624,16 @@ def build(signoff, model, tables, extracted, picture, out, plots, balun_picture,
     plot_waveforms(models["tt"], paths["waveforms_tt"])
     plot_cm(curves, paths["cm"])
     plot_ampm(models, paths["ampm"])
+
+    # the supply sweep is run outside CI, so its record is linked only where it exists
+    record = Path(supply) if supply else root / "doc" / "supply.md"
+    sweep = None
+    if record.is_file():
+        image = plots / "supply.png"
+        sweep = (relative(record, out.parent),
+                 relative(image, out.parent) if image.is_file() else None)
     write_document(out, reports, models, budget_text, wiring, curves, picture, paths,
-                   (drawn, bench), balun_picture)
+                   (drawn, bench), balun_picture, change, pending, sweep, absent)
 
 
 def main(argv=None):
@@ -1233,10 +1652,18 @@ def main(argv=None):
                         help="balun layout picture (make plot)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--supply", default=str(ROOT / "doc" / "supply.md"),
+                        help="record of the supply sweep (python3 -m hunt_switch.sweeps supply)")
+    parser.add_argument("--readme", nargs="?", const=str(ROOT / "README.md"),
+                        help="rewrite only the results of this README from the reports")
     args = parser.parse_args(argv)
     try:
+        if args.readme:
+            write_readme(args.readme, readme_lines(*read_reports(args.signoff)))
+            print(f"wrote the results of {args.readme}")
+            return 0
         build(args.signoff, args.model, args.tables, args.extracted, args.picture, args.out,
-              args.plots, args.balun_picture)
+              args.plots, args.balun_picture, supply=args.supply)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

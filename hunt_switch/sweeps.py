@@ -1,9 +1,12 @@
-"""Runs kept outside CI: the crossing corners and the mismatch seeds at one corner."""
+"""Runs kept outside CI: the crossing corners, the mismatch seeds at one corner, and the supply
+sweep of both power settings."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,9 +21,10 @@ RUN_TIMEOUT_S = 3600
 # the shortest bench of each block, and the whole circuit's idle and power-down
 CROSSING_BENCHES = ("pa", "loop", "startup", "cm", "balun", "idle", "pd")
 
-FIGURES = re.compile(r"^(\w+) (\S+): (.+)$")
+FIGURES = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.+)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
-ROW = re.compile(r"^row (\w+), (met|missed|measured)[^:]*: ([^(]+?) \(.*?\) at (\S+(?: sample \d+)?)")
+ROW = re.compile(r"^row (\w+), (met|missed|measured)[^:]*: ([^(]+?) \(.*?\) "
+                 r"at (\S+(?: \w+=[^\s;]+)*(?: sample \d+)?)")
 
 
 class SweepError(RuntimeError):
@@ -37,6 +41,8 @@ class Run:
     rows: list = field(default_factory=list)  # (row, status, value, where)
     unread: list = field(default_factory=list)  # row lines that ROW does not match
     tail: str = ""
+    at: dict = field(default_factory=dict)  # parameters set by --at, as numbers
+    folder: str = ""  # under --out; bench-corner unless given
 
     @property
     def failed(self):
@@ -55,14 +61,26 @@ def parse(text, run):
                 run.unread.append(line)
             continue
         match = FIGURES.match(line)
-        if match and match.group(1) == run.bench and match.group(2) == run.corner:
-            run.figures = dict(PAIR.findall(match.group(3)))
+        if match and match.group(1) == run.bench and match.group(2) == run.corner \
+                and printed_at(match.group(3)) == run.at:
+            run.figures = dict(PAIR.findall(match.group(4)))
     run.tail = "\n".join(text.strip().splitlines()[-6:])
     return run
 
 
+def printed_at(text):
+    """Parameters that signoff sim prints after the corner (lp=1.0 vdd=1.62), as numbers."""
+    found = {}
+    for name, value in (pair.split("=", 1) for pair in text.split()):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = value
+    return found
+
+
 def simulate(run, out):
-    folder = Path(out) / f"{run.bench}-{run.corner}"
+    folder = Path(out) / (run.folder or f"{run.bench}-{run.corner}")
     command = run.command + ["--out", str(folder)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
@@ -108,7 +126,8 @@ def netlists():
     cells = tomllib.loads((ROOT / CONFIG).read_text()).get("cell", [])
     drawn = sorted(cell["name"] for cell in cells if cell.get("layout"))
     generated = [name for name in block_names() if name not in drawn and generated_from(name)]
-    kinds = [f"{', '.join(drawn)} extracted from its layout"] if drawn else []
+    place = "its layout" if len(drawn) == 1 else "their layouts"
+    kinds = [f"{' and '.join(drawn)} extracted from {place}"] if drawn else []
     kinds += [f"{name} as the netlist generated from its drawn geometry" for name in generated]
     if not kinds:
         return "every block as its schematic"
@@ -425,6 +444,127 @@ def seeds(args):
     return 1 if failed else 0
 
 
+# SUPPLY
+
+SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)  # the specification's supply range, V
+SETTINGS = {0: "high setting (LP low)", 1: "lower setting (LP high)"}
+SUPPLY_CORNER = "tt"
+SUPPLY_KEYS = {"pout_dbm": 2, "pae_pct": 1, "pdc_mw": 1, "idd_ma": 2, "h2_dbc": 1,
+               "mim_peak_v": 2}  # figure -> decimals in the record
+SUPPLY_GENERATOR = "python3 -m hunt_switch.sweeps supply"  # PNG Software field
+
+
+def supply_runs(supplies=SUPPLIES, settings=tuple(SETTINGS)):
+    runs = []
+    for lp in settings:
+        for vdd in supplies:
+            command = ["signoff", "sim", CONFIG, "pa", "--corner", SUPPLY_CORNER, "--samples", "0",
+                       "--at", f"vdd={vdd:.2f}", "--at", f"lp={lp}", "-j", "1"]
+            runs.append(Run("pa", SUPPLY_CORNER, command, at={"lp": float(lp), "vdd": vdd},
+                            folder=f"pa-{SUPPLY_CORNER}-lp{lp}-{vdd:.2f}"))
+    return runs
+
+
+def supply_points(runs):
+    """{lp: [(vdd, figures or None)]} in rising supply, None for a failed run."""
+    points = {}
+    for run in runs:
+        lp = int(run.at["lp"])
+        points.setdefault(lp, []).append((run.at["vdd"], None if run.failed else run.figures))
+    return {lp: sorted(found, key=lambda point: point[0]) for lp, found in points.items()}
+
+
+def plot_supply(points, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from hunt_switch.datasheet import PLOT_DPI, PLOT_SIZE, save
+
+    fig, (power, pae) = plt.subplots(1, 2, figsize=PLOT_SIZE, dpi=PLOT_DPI)
+    for lp, found in sorted(points.items()):
+        measured = [(vdd, figures) for vdd, figures in found if figures]
+        vdd = [point for point, _ in measured]
+        style = {"marker": "o", "color": f"C{lp}", "label": SETTINGS.get(lp, f"LP = {lp}")}
+        power.plot(vdd, [number(figures.get("pout_dbm")) for _, figures in measured], **style)
+        pae.plot(vdd, [number(figures.get("pae_pct")) for _, figures in measured], **style)
+    power.set(xlabel="VDD (V)", ylabel="output power (dBm)")
+    pae.set(xlabel="VDD (V)", ylabel="PAE (%)")
+    for axes in (power, pae):
+        axes.grid(alpha=0.3)
+    power.legend(fontsize=8, title=f"pa at {SUPPLY_CORNER}", title_fontsize=8)
+    save(fig, path, SUPPLY_GENERATOR)
+
+
+def supply_report(points, runs, jobs, plot, minutes=None, netlist=None):
+    took = f" in {minutes:.0f} minutes" if minutes is not None else ""
+    intro = (f"Generated by `{SUPPLY_GENERATOR} --jobs {jobs}` (hunt_switch/sweeps.py), which runs "
+             f"the pa bench at {SUPPLY_CORNER} once for each supply and each setting, {jobs} runs "
+             f"at once{took}. The runs simulate the netlists of `{CONFIG}`, so every figure "
+             f"below comes from {netlists()}. The supply of the {SUPPLY_CORNER} corner is "
+             "replaced by the one "
+             "given with `--at vdd`, and LP is set with `--at lp`. Rows are not judged here, "
+             "because the sign-off judges each row at its own corners' supply.")
+    lines = ["# Output power and PAE against supply", "", *textwrap.wrap(intro, 100), "",
+             *(netlist or netlist_table()), ""]
+    header = ["VDD (V)", "Pout (dBm)", "PAE (%)", "Supply power (mW)", "Supply current (mA)",
+              "H2 (dBc)", "Largest MIM voltage (V)"]
+    for lp, found in sorted(points.items()):
+        title = SETTINGS.get(lp, f"setting with LP = {lp}")
+        lines += [f"## {title[0].upper()}{title[1:]}", "",
+                  "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for vdd, figures in found:
+            if figures is None:
+                lines.append(f"| {vdd:.2f} | run failed |" + " |" * (len(header) - 2))
+            else:
+                lines.append(f"| {vdd:.2f} | " + " | ".join(
+                    rounded(figures.get(key), places) for key, places in SUPPLY_KEYS.items())
+                    + " |")
+        lines.append("")
+    failed = [run for run in runs if run.failed]
+    if failed:
+        lines += ["Runs that gave no figures:", ""]
+        for run in failed:
+            tail = run.tail if not run.unread else "unreadable " + " / ".join(run.unread)
+            lines.append(f"- `{' '.join(run.command)}` (exit {run.returncode}): "
+                         + tail.replace("\n", " / "))
+        lines.append("")
+    lines += ["Each point is one run of", "", "```",
+              f"signoff sim {CONFIG} pa --corner {SUPPLY_CORNER} --samples 0 --at vdd=V --at lp=L "
+              "-j 1", "```", "",
+              f"with V from {SUPPLIES[0]:.2f} to {SUPPLIES[-1]:.2f} V and L 0 or 1.", "",
+              f"![Output power and PAE against supply]({plot})"]
+    return "\n".join(lines) + "\n"
+
+
+def rounded(text, places):
+    value = number(text)
+    return "none" if value is None else f"{value:.{places}f}"
+
+
+def supply(args):
+    runs = supply_runs()
+    netlist, start = netlist_table(), time.monotonic()
+    runs = run_all(runs, args.out, args.jobs)
+    minutes = (time.monotonic() - start) / 60
+    points = supply_points(runs)
+    plot, doc = Path(args.plot), Path(args.doc)
+    plot.parent.mkdir(parents=True, exist_ok=True)
+    plot_supply(points, plot)
+    link = Path(os.path.relpath(plot.resolve(), doc.resolve().parent)).as_posix()
+    doc.write_text(supply_report(points, runs, args.jobs, link, minutes, netlist_lines(netlist)))
+    failed = [run for run in runs if run.failed]
+    print(f"supply: {len(runs)} runs, {len(failed)} failed, {minutes:.1f} minutes; written to "
+          f"{args.doc} and {args.plot}")
+    for lp, found in sorted(points.items()):
+        for vdd, figures in found:
+            text = ", ".join(f"{key} {figures.get(key, 'none')}" for key in SUPPLY_KEYS) \
+                if figures else "failed"
+            print(f"  lp={lp} vdd={vdd:.2f}: {text}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="sweep", required=True)
@@ -438,9 +578,15 @@ def main(argv=None):
     seed.add_argument("--jobs", type=int, default=4)
     seed.add_argument("--out", default="build/seeds")
     seed.add_argument("--doc", default="doc/mismatch-slow-cold.md")
+    rails = sub.add_parser("supply")
+    rails.add_argument("--jobs", type=int, default=3)
+    rails.add_argument("--out", default="build/supply")
+    rails.add_argument("--doc", default="doc/supply.md")
+    rails.add_argument("--plot", default="doc/plots/supply.png")
     args = parser.parse_args(argv)
+    sweeps = {"crossings": crossings, "seeds": seeds, "supply": supply}
     try:
-        return crossings(args) if args.sweep == "crossings" else seeds(args)
+        return sweeps[args.sweep](args)
     except SweepError as err:
         print(f"sweeps: {err}", file=sys.stderr)
         return 2

@@ -72,7 +72,7 @@ def test_results_line_of_a_known_report(tmp_path, values):
     report = datasheet.read_report(pout_report(tmp_path, values), config)
     lines = datasheet.results_section([report])
     assert ("| pout | Output power into 50 ohm, every corner | at least 8 dBm | 8.553 dBm "
-            "| slow_hot | met | extracted swcore, other blocks schematic | signoff run "
+            "| slow_hot | met | extracted swcore and outsw, other blocks schematic | signoff run "
             "signoff/hunt_switch.toml, pa at slow_hot |") in lines
     assert any(line.startswith("| pae | ") and "| not measured |" in line for line in lines)
     assert "- model_pout was not measured: there is no [[bench]] named model yet." in lines
@@ -80,7 +80,11 @@ def test_results_line_of_a_known_report(tmp_path, values):
 
 def test_bench_sources_from_the_decks():
     config = datasheet.read_config("hunt_switch")
-    assert datasheet.bench_source(config, "pa") == "extracted swcore, other blocks schematic"
+    assert datasheet.bench_source(config, "pa") == \
+        "extracted swcore and outsw, other blocks schematic"
+    assert datasheet.bench_source(config, "change") == \
+        "extracted swcore and outsw, other blocks schematic"
+    # the cm deck drives the drains and holds no output switch
     assert datasheet.bench_source(config, "cm") == "extracted swcore, other blocks schematic"
     assert datasheet.bench_source(config, "loop") == "schematic"
     assert datasheet.bench_source(config, "model") == "model"
@@ -215,7 +219,8 @@ def drawn():
 def test_balun_bench_sources():
     config = datasheet.read_config("hunt_switch")
     assert datasheet.bench_source(config, "balun") == "schematic: the generated netlist"
-    assert datasheet.bench_source(config, "sleep") == "extracted swcore, other blocks schematic"
+    assert datasheet.bench_source(config, "sleep") == \
+        "extracted swcore and outsw, other blocks schematic"
     assert "balun" in datasheet.generated_cells()
 
 
@@ -336,14 +341,20 @@ def test_cm_centre_not_run_at_other_corners():
     assert "| 4.800 | not run | not run | not run |" in line
 
 
-def test_wake_section_holds_the_sleep_rows():
+def test_wake_section_holds_the_sleep_rows_of_both_settings():
     config = datasheet.read_config("hunt_switch")
-    results = [Result(row, [(0.5, corner) for corner in CORNERS], "x")
-               for row in config.rows if row.bench == "sleep"]
-    assert len(results) == 2
+    rows = [row for row in config.rows if row.bench == "sleep"]
+    assert {row.setting for row in rows} == {"high", "lower"}
+    assert len([row for row in rows if row.setting == "high"]) == 2
+    results = [Result(row, [(0.5, f"{corner} lp=1" if row.setting == "lower" else corner)
+                            for corner in row.corners or CORNERS], "x") for row in rows]
     report = datasheet.Report(config, "PASS", {}, {}, results, None)
-    text = "\n".join(datasheet.wake_section(report))
-    assert "Supply current 100 ns after EN falls" in text
+    lines = datasheet.wake_section(report)
+    assert "Supply current 100 ns after EN falls" in "\n".join(lines)
+    lower = next(line for line in lines if line.startswith(
+        "| Supply current 100 ns after EN falls with LP high"))
+    assert "| lower, LP high | uA | at most 2 uA | 0.5000 | not run | not run | 0.5000 |" in lower
+    assert lower.endswith("sleep with LP high |")
 
 
 def test_layout_section_sets_both_pictures_side_by_side(tmp_path):
@@ -366,3 +377,150 @@ def test_items_of_a_failed_check_are_listed():
     lines = datasheet.results_section([report])
     assert "| faults | switch_length | error | patch exited with 1 |" in lines
     assert not any("balun_supply_landing" in line for line in lines)
+
+
+# LOWER SETTING
+
+def lower_report(folder, rows, figures, inputs=None, items=None):
+    """A report of the top configuration with the given (row, where, value, unit) lines."""
+    write_report(folder, "hunt_switch", rows, figures)
+    report = json.loads((folder / "report.json").read_text())
+    if inputs is not None:
+        report["inputs"] = inputs
+    if items is not None:
+        report["checks"]["spec"]["items"] = items
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def test_rows_of_each_setting():
+    config = datasheet.read_config("hunt_switch")
+    setting = {row.name: row.setting for row in config.rows}
+    assert setting["pout"] == "high" and setting["lp_pout"] == "lower"
+    assert setting["lp_change"] == "change" and setting["model_pout_lp"] == "lower"
+    assert all(setting[row.name] == "lower" for row in config.rows if row.at.get("lp") == 1)
+
+
+def test_lower_setting_rows_in_their_own_table(tmp_path):
+    config = datasheet.read_config("hunt_switch")
+    folder = lower_report(tmp_path, [("pout", "tt", 12.1, "dBm"), ("lp_pout", "tt lp=1", 6.1, "dBm"),
+                                     ("lp_pout", "slow_hot lp=1", 3.2, "dBm")],
+                          {"spec.pout": 12.1, "spec.lp_pout": 3.2})
+    lines = datasheet.results_section([datasheet.read_report(folder, config, pending={})])
+    high = lines.index("### High setting (LP low)")
+    lower = lines.index("### Lower setting (LP high)")
+    change = lines.index("### Setting changes (LP toggled both ways with EN high and RF on)")
+    assert high < lower < change
+    line = next(line for line in lines if line.startswith("| lp_pout | "))
+    assert lower < lines.index(line) < change
+    assert ("| 2.5 to 8.5 dBm | 3.200 dBm | slow_hot | met | extracted swcore and outsw, other "
+            "blocks schematic | signoff run signoff/hunt_switch.toml, pa at slow_hot with LP high |"
+            ) in line
+    assert "Every figure of this table was made with LP high" in "\n".join(lines)
+
+
+def test_pending_row_is_unmet_with_its_reason(tmp_path):
+    config = datasheet.read_config("hunt_switch")
+    folder = lower_report(tmp_path, [("lp_pdc", "tt lp=1", 17.6, "mW")], {"spec.lp_pdc": 17.6})
+    reason = "out of reach after three attempts: 17.6 mW at tt"
+    pending = {"hunt_switch:spec:lp_pdc": reason, "switching-point": "own item"}
+    report = datasheet.read_report(folder, config, pending=pending)
+    result = next(result for result in report.results if result.row.name == "lp_pdc")
+    assert result.status == "unmet, pending (missed)"
+    lines = datasheet.results_section([report])
+    assert f"- lp_pdc is unmet, pending (missed): {reason}" in lines
+    assert not any(line.startswith("Missed:") and "lp_pdc" in line for line in lines)
+    assert datasheet.pending_reason({"hunt_switch:spec:lp_*": reason}, "hunt_switch", "lp_pae") \
+        == reason
+    assert datasheet.pending_reason({"balun:spec": reason}, "hunt_switch", "lp_pae") == ""
+
+
+def test_pending_list_is_read_from_its_file(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("hunt_switch:spec:lp_pae    out of reach: 17.2% at slow_hot\n\n"
+                    "measured-spiral   not built\n")
+    assert datasheet.read_pending(path) == {
+        "hunt_switch:spec:lp_pae": "out of reach: 17.2% at slow_hot",
+        "measured-spiral": "not built"}
+    text = "\n".join(datasheet.open_items_section(datasheet.read_pending(path)))
+    assert "| measured-spiral | not built |" in text
+
+
+def test_report_of_changed_inputs_says_so(tmp_path):
+    config = datasheet.read_config("hunt_switch")
+    inputs = {"cells/enbias.spice": "0" * 64, "build/gds/swcore.gds": "0" * 64}
+    folder = lower_report(tmp_path, [("pout", "tt", 12.1, "dBm")], {"spec.pout": 12.1}, inputs,
+                          items=[{"name": "pout", "status": "pass", "text": "12.1 dBm"}])
+    report = datasheet.read_report(folder, config, pending={})
+    assert report.changed == ["build/gds/swcore.gds", "cells/enbias.spice"]
+
+    # the run's inputs hold swcore's layout alone, so its benches simulated outsw's schematic
+    assert report.config.drawn == ["swcore"]
+    pout = next(result for result in report.results if result.row.name == "pout")
+    assert pout.source == "extracted swcore, other blocks schematic"
+    lp_pout = next(result for result in report.results if result.row.name == "lp_pout")
+    assert "made before the row was written" in lp_pout.fault
+    text = "\n".join(datasheet.results_section([report]))
+    assert "inputs that have changed since: `build/gds/swcore.gds` and `cells/enbias.spice`" in text
+
+
+CHANGE_LOG = "".join(f"{name} = {value}\n" for name, value in zip(
+    datasheet.CHANGE_FIGURES, (41.2, 12.0, 41.2, 6.1, 12.2, 3.4, -1.2, 3.9, 0.0, 3.6)))
+
+
+def test_change_bench_figures_and_section(tmp_path):
+    config = datasheet.read_config("hunt_switch")
+    folder = lower_report(tmp_path, [("lp_change", "tt", 41.2, "ns")], {"spec.lp_change": 41.2})
+    path = folder / "spec" / "change" / "tt"
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(CHANGE_LOG)
+    report = datasheet.read_report(folder, config, pending={})
+    change = datasheet.read_change_bench(report)
+    assert change["tt"]["to_high_ns"] == 41.2
+    lines = datasheet.lower_section(report, change, "supply.md", "plots/supply.png")
+    assert "| slower of the two | ns | 41.20 |" in lines
+    text = "\n".join(lines)
+    assert "LP high with EN high selects the lower setting" in text
+    assert "25 of its 36 fingers" in text and "1600 um return switch" in text
+    assert "![Output power and PAE against supply, both settings](plots/supply.png)" in text
+    (path / "post.log").write_text(CHANGE_LOG.replace("change_ns = 41.2", "change_ns = 50"))
+    with pytest.raises(DatasheetError, match="different runs"):
+        datasheet.read_change_bench(report)
+
+
+def test_model_of_the_lower_setting(tmp_path):
+    record = model_record()
+    assert "no lower setting" in "\n".join(datasheet.lower_model_lines({"tt": record}, "x"))
+    record["lower"] = {"parameters": record["parameters"],
+                       "point": {"pout_dbm": 6.4, "pae_pct": 27.0, "drain_efficiency_pct": 50.0,
+                                 "pdc_mw": 16.1},
+                       "transistors": {"pout_dbm": 6.1, "pae_pct": 26.0}}
+    write_model(tmp_path, record)
+    read = datasheet.read_model(tmp_path, {"name": "tt"})
+    lines = datasheet.lower_model_lines({"tt": read}, "extracted swcore, other blocks schematic")
+    assert "| output power error, model less transistors | dB | 0.3000 | model |" in lines
+    record["lower"]["point"].pop("pdc_mw")
+    (tmp_path / "tt" / "spec" / "model" / "tt" / "model.json").write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="lower lacks"):
+        datasheet.read_model(tmp_path, {"name": "tt"})
+
+
+# README
+
+def test_readme_results_between_the_markers(tmp_path):
+    config = datasheet.read_config("hunt_switch")
+    folder = lower_report(tmp_path / "run", [("lp_pout", "tt lp=1", 6.1, "dBm")],
+                          {"spec.lp_pout": 6.1})
+    report = datasheet.read_report(folder, config, pending={})
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{datasheet.README_START}\nold table\n{datasheet.README_END}\n\nrest\n")
+    datasheet.write_readme(readme, datasheet.readme_lines([report], ["outsw"]))
+    text = readme.read_text()
+    assert "old table" not in text and text.endswith(f"{datasheet.README_END}\n\nrest\n")
+    assert "| lp_pout | Output power into 50 ohm in the lower setting, every corner | lower, LP high " \
+        "| 2.5 to 8.5 dBm | 6.100 dBm | tt |" in text
+    assert "From `signoff run signoff/hunt_switch.toml`, which ended SIGNOFF FAIL." in text
+    assert "`signoff run signoff/outsw.toml` has no report yet." in text
+    readme.write_text("# x\n")
+    with pytest.raises(DatasheetError, match="no lines"):
+        datasheet.write_readme(readme, ["table"])

@@ -190,3 +190,78 @@ def test_seeds_exit_non_zero_on_an_unreadable_row(tmp_path, monkeypatch, capsys)
     assert sweeps.seeds(seed_args(tmp_path)) == 1
     assert "unreadable: row cm_peak" in capsys.readouterr().out
     assert "failed to run" in (tmp_path / "seeds.md").read_text()
+
+
+# SUPPLY
+
+AT_OUTPUT = """\
+pa tt lp=1.0 vdd=1.62: pout_dbm=5.4849, pae_pct=26.385, pdc_mw=13.284, idd_ma=8.1997, h2_dbc=-38.153, mim_peak_v=2.4118
+row lp_pout, met on the schematic: 5.4849 dBm (at least 2.5, at most 8.5) at tt lp=1.0 vdd=1.62
+Not a sign-off.
+"""
+
+
+def test_parse_reads_a_run_with_parameters():
+    run = sweeps.parse(AT_OUTPUT, sweeps.Run("pa", "tt", [], returncode=0,
+                                             at={"lp": 1.0, "vdd": 1.62}))
+    assert run.figures["pout_dbm"] == "5.4849"
+    assert run.rows == [("lp_pout", "met", "5.4849 dBm", "tt lp=1.0 vdd=1.62")]
+    assert not run.failed
+
+    # figures of another supply are not this run's
+    other = sweeps.parse(AT_OUTPUT, sweeps.Run("pa", "tt", [], returncode=0,
+                                               at={"lp": 1.0, "vdd": 1.98}))
+    assert other.failed
+
+
+def test_supply_runs_cover_both_settings():
+    runs = sweeps.supply_runs()
+    assert len(runs) == 2 * len(sweeps.SUPPLIES) >= 10
+    assert sweeps.SUPPLIES[0] == 1.62 and sweeps.SUPPLIES[-1] == 1.98
+    assert len({run.folder for run in runs}) == len(runs)
+    assert runs[-1].command[-6:] == ["--at", "vdd=1.98", "--at", "lp=1", "-j", "1"]
+
+
+def fake_supply(monkeypatch, failing=()):
+    def run_all(runs, out, jobs):
+        done = []
+        for run in runs:
+            lp, vdd = int(run.at["lp"]), run.at["vdd"]
+            if (lp, vdd) in failing:
+                text = "measure pa: a rail does not switch in the window\n"
+            else:
+                pout = 12.5 - 6 * lp + 6 * (vdd - 1.8)
+                text = (f"pa tt lp={lp}.0 vdd={vdd:g}: pout_dbm={pout:.3f}, pae_pct={35 - 7 * lp}, "
+                        "pdc_mw=20, idd_ma=10, h2_dbc=-30, mim_peak_v=3\n")
+            run.returncode = 0
+            done.append(sweeps.parse(text, run))
+        return done
+    monkeypatch.setattr(sweeps, "run_all", run_all)
+
+
+def supply_args(tmp_path):
+    return argparse.Namespace(jobs=3, out=str(tmp_path / "runs"), doc=str(tmp_path / "supply.md"),
+                              plot=str(tmp_path / "plots" / "supply.png"))
+
+
+def test_supply_writes_its_record_and_plot(tmp_path, monkeypatch):
+    from PIL import Image
+
+    fake_supply(monkeypatch)
+    assert sweeps.supply(supply_args(tmp_path)) == 0
+    text = (tmp_path / "supply.md").read_text()
+    assert "## High setting (LP low)" in text and "## Lower setting (LP high)" in text
+    assert "| 1.80 | 6.50 | 28.0 | 20.0 | 10.00 | -30.0 | 3.00 |" in text
+    assert "comes from outsw and swcore extracted from their layouts" in " ".join(text.split())
+    assert "![Output power and PAE against supply](plots/supply.png)" in text
+    with Image.open(tmp_path / "plots" / "supply.png") as image:
+        assert image.text["Software"] == "python3 -m hunt_switch.sweeps supply"
+
+
+def test_supply_exits_non_zero_on_a_failed_run(tmp_path, monkeypatch, capsys):
+    fake_supply(monkeypatch, failing={(1, 1.62)})
+    assert sweeps.supply(supply_args(tmp_path)) == 1
+    assert "lp=1 vdd=1.62: failed" in capsys.readouterr().out
+    text = (tmp_path / "supply.md").read_text()
+    assert "| 1.62 | run failed |" in text
+    assert "a rail does not switch" in text
