@@ -1333,36 +1333,36 @@ def layout_section(report, picture, out, wiring, balun_picture=None, others=(), 
              "squares.", ""]
     lines += [f"`{signoff_command(name)}` has no report, so the figures of its block are "
               "missing here." for name in absent] + [""] * bool(absent)
+    def figure_of(found, key, unit):
+        value = found.figures.get(key)
+        return f"{number(value)} {unit}" if is_number(value) else NOT_MEASURED
+
+    def items(found, check):
+        entry = found.checks.get(check, {})
+        texts = "; ".join(f"{item.get('name')}: {item.get('text')}"
+                          for item in entry.get("items", []))
+        return f"{entry.get('status', 'not run')}" + (f" ({texts})" if texts else "")
+
     rows = []
     for found in reports:
         command = signoff_command(found.config.name)
-
-        def figure_of(key, unit):
-            value = found.figures.get(key)
-            return f"{number(value)} {unit}" if is_number(value) else NOT_MEASURED
-
-        def items(check):
-            entry = found.checks.get(check, {})
-            texts = "; ".join(f"{item.get('name')}: {item.get('text')}"
-                              for item in entry.get("items", []))
-            return f"{entry.get('status', 'not run')}" + (f" ({texts})" if texts else "")
-
         for cell in found.config.drawn:
-            rows += [[f"{cell} area", figure_of(f"{cell}.area_um2", "um2"), f"{command}, lvs"],
-                     [f"{cell} extracted wiring capacitance", figure_of(f"{cell}.wiring_fF", "fF"),
-                      f"{command}, pex"]]
+            rows += [[f"{cell} area", figure_of(found, f"{cell}.area_um2", "um2"),
+                      f"{command}, lvs"],
+                     [f"{cell} extracted wiring capacitance",
+                      figure_of(found, f"{cell}.wiring_fF", "fF"), f"{command}, pex"]]
         if found is report:
             rows.append(wiring_row(wiring))
         name = joined(found.config.drawn)
-        rows += [[f"{name} DRC", items("drc"), f"{command}, drc"],
-                 [f"{name} LVS", items("lvs"), f"{command}, lvs"]]
+        rows += [[f"{name} DRC", items(found, "drc"), f"{command}, drc"],
+                 [f"{name} LVS", items(found, "lvs"), f"{command}, lvs"]]
     lines += table(["Figure", "Value", "Run"], rows)
     lines += [""]
     if balun_picture is None:
         return lines + [f"![{drawn[0]} layout]({relative(picture, out.parent)})", ""]
     lines += ["The balun is drawn from its geometry and is not extracted, and its figures are "
-              "under Output balun. The two pictures are drawn by `make plot` (`layout/plot.py`) from "
-              "the GDS of `layout/swcore.py` and `layout/balun.py`, at their own scales."
+              "under Output balun. The two pictures are drawn by `make plot` (`layout/plot.py`) "
+              "from the GDS of `layout/swcore.py` and `layout/balun.py`, at their own scales."
               + " outsw is not pictured." * ("outsw" in drawn), ""]
     lines += table([drawn[0], "balun"],
                    [[f"![{drawn[0]} layout]({relative(picture, out.parent)})",
