@@ -43,31 +43,28 @@ the drain at VDD, from `switch_lp`, over the peak switch current of the solved c
 
 | Figures | Command | Netlist |
 |---|---|---|
-| Model, both settings | `python3 -m model.bench` with the signoff environment of the `model` bench at tt (1.80 V, 27 C) and slow_hot (ss, 1.62 V, 85 C, passives high), run folders `build/lp-model/tt` and `build/lp-model/slow_hot` | Cells of the pa bench below |
-| Candidates | `python3 -m model.candidates --corner tt --runs build/lp-model/tt`, and the same at slow_hot | As above, plus the corner tables of `make tables` |
-| Transistors | `signoff sim signoff/hunt_switch.toml pa --corner tt,slow_hot --samples 0 --at lp=0,1 -j 2` | swcore and outsw extracted, the other cells schematic |
+| Model, both settings | `make model CORNER=tt` and `make model CORNER=slow_hot`, which run `signoff sim signoff/hunt_switch.toml model --corner CORNER --samples 0 --out build/model/CORNER` | swcore and outsw extracted, the other cells schematic |
+| Candidates | `python3 -m model.candidates --corner tt` and `--corner slow_hot`, on the runs of `make model` and the corner tables of `make tables` | As above |
+| Transistors | `signoff sim signoff/hunt_switch.toml pa --corner tt,slow_hot --samples 0 --at lp=0,1 -j 2` | As above |
 
-The model bench was run by hand because its netlist does not hold outsw yet, so `make model`
-stops at the balun and pa runs. The return switch (1600 um in one device) also has no kit bin as
-a schematic, so every run here takes swcore and outsw extracted.
+The return switch is one 1600 um device in its schematic, for which the kit has no bin, so
+every run here takes swcore and outsw extracted and none runs with `--schematic`.
 
 ## Model against the transistors
 
-The error is the one that the model bench prints, against its own pa run of the same setting
-(`pout_error_signed_db` and `pout_lp_err_db`). The transistor columns are from the signoff sim
-command of Runs, at the corner of the row.
+The model error is the one that the model bench prints against its own pa runs
+(`pout_error_signed_db` and `pout_lp_err_db`), which read the same as the signoff sim pa runs
+below at both corners.
 
 | Setting | Corner | Model, dBm | Model error, dB | Model PAE, % | Transistors, dBm | Transistors PAE, % |
 |---|---|---|---|---|---|---|
-| high | tt | 12.65 | +0.16 | 38.0 | 12.51 | 35.5 |
-| high | slow_hot | 9.94 | +0.17 | 28.7 | 9.81 | 26.8 |
-| lower | tt | 6.98 | +0.29 | 29.4 | 6.87 | 28.1 |
-| lower | slow_hot | 3.43 | +0.14 | 18.0 | 3.35 | 17.3 |
+| high | tt | 12.76 | +0.25 | 38.5 | 12.51 | 35.5 |
+| high | slow_hot | 10.12 | +0.31 | 29.3 | 9.81 | 26.8 |
+| lower | tt | 7.19 | +0.33 | 30.0 | 6.87 | 28.1 |
+| lower | slow_hot | 3.51 | +0.17 | 17.9 | 3.35 | 17.3 |
 
-In the lower setting the model draws 16.88 mW at tt and 12.09 mW at slow_hot, against 17.15 mW
-and 12.33 mW from signoff sim. Note that the model bench's own pa run at LP high reads 0.17 dB
-less than signoff sim at tt on the same cells, with VBP settled 18 mV higher. The cause has not
-been found, and against signoff sim the lower setting's error at tt is +0.11 dB.
+In the lower setting the model draws 17.37 mW at tt and 12.35 mW at slow_hot, against 17.15 mW
+and 12.33 mW from signoff sim.
 
 ## Candidates
 
@@ -92,66 +89,66 @@ the shunt MIMs fixed.
 - E: drive back-off on the whole 180 um switch with no load change. The high setting's gate
   waveform is scaled about its mean, as a smaller coupling MIM would give, and the drive energy
   is scaled by the same factor. The factor is chosen so that the output power equals A's at the
-  same corner (0.33 at tt, 0.31 at slow_hot). The segmented drivers without a load change (B)
+  same corner (0.34 at tt, 0.31 at slow_hot). The segmented drivers without a load change (B)
   are close to this, with a switch that keeps its full gate swing.
 
 The drain at turn-on is read where a gate rises through the switch's threshold (linear
 extrapolation of the switch run's channel conductance). In E the gate never falls below it. The
 largest MIM voltage takes the upper shunt MIM, the coupling MIMs of the driver run, the DC block
 (VDD across it in the lower setting) and D's series capacitor. The upper shunt MIM's share of
-the drain is read from the model bench's pa runs: 0.69 in the high setting and 0.75 in the lower
+the drain is read from the model bench's pa runs: 0.69 in the high setting and 0.74 in the lower
 at tt, 0.73 and 0.81 at slow_hot.
 
 ### tt (1.80 V, 27 C)
 
 | Lower setting | A | B | C13 | C13L | C25 | C25L | D | E |
 |---|---|---|---|---|---|---|---|---|
-| Output power, dBm | 6.98 | 5.24 | 4.06 | 6.35 | 3.90 | 6.08 | -4.92 | 6.98 |
-| Drain efficiency, % | 48.6 | 26.4 | 20.2 | 42.3 | 19.2 | 39.2 | 2.4 | 12.3 |
-| PAE, % | 29.4 | 17.2 | 13.1 | 25.5 | 12.5 | 23.7 | 1.5 | 10.8 |
-| Total supply power, mW | 16.88 | 19.27 | 19.24 | 16.80 | 19.41 | 16.93 | 19.90 | 45.80 |
-| Drivers' share, % | 39.1 | 34.3 | 34.3 | 39.3 | 34.0 | 39.0 | 33.2 | 11.5 |
-| Saturation margin | 1.27 | 1.04 | 0.97 | 1.09 | 0.96 | 1.05 | 1.06 | 1.04 |
-| Drain at turn-on, V | 2.59 | 1.55 | 2.07 | 2.02 | 1.97 | 2.00 | 2.30 | never off |
-| Peak drain, V | 3.44 | 3.25 | 2.70 | 3.42 | 2.59 | 3.33 | 2.84 | 3.17 |
-| Largest MIM voltage, V | 2.59 | 2.45 | 1.65 | 1.90 | 1.53 | 1.88 | 2.14 | 2.38 |
-| High setting output power, dB | -0.10 | 0 | -0.10 | -0.19 | -0.18 | -0.27 | -1.76 | 0 |
-| High setting PAE, points | -0.6 | 0 | -1.0 | -1.6 | -1.9 | -2.4 | -18.2 | 0 |
+| Output power, dBm | 7.19 | 5.27 | 4.07 | 6.51 | 3.84 | 6.21 | -4.98 | 7.19 |
+| Drain efficiency, % | 48.6 | 25.8 | 19.6 | 41.8 | 18.4 | 38.5 | 2.3 | 12.9 |
+| PAE, % | 30.0 | 17.0 | 12.8 | 25.7 | 12.1 | 23.8 | 1.4 | 11.3 |
+| Total supply power, mW | 17.37 | 19.64 | 19.64 | 17.30 | 19.73 | 17.43 | 20.19 | 45.88 |
+| Drivers' share, % | 38.0 | 33.6 | 33.6 | 38.1 | 33.4 | 37.8 | 32.6 | 11.6 |
+| Saturation margin | 1.23 | 1.02 | 0.96 | 1.07 | 0.96 | 1.03 | 1.02 | 1.03 |
+| Drain at turn-on, V | 2.64 | 1.48 | 1.93 | 1.94 | 1.88 | 1.93 | 2.16 | never off |
+| Peak drain, V | 3.58 | 3.13 | 2.65 | 3.52 | 2.57 | 3.41 | 2.59 | 3.23 |
+| Largest MIM voltage, V | 2.66 | 2.33 | 1.62 | 1.91 | 1.50 | 1.89 | 1.93 | 2.40 |
+| High setting output power, dB | -0.07 | 0 | -0.08 | -0.15 | -0.16 | -0.22 | -1.54 | 0 |
+| High setting PAE, points | -0.5 | 0 | -1.0 | -1.5 | -1.9 | -2.4 | -18.0 | 0 |
 
-The high setting with no added switch gives 12.74 dBm and 38.6% PAE.
+The high setting with no added switch gives 12.83 dBm and 39.0% PAE.
 
 ### slow_hot (ss, 1.62 V, 85 C, passives high)
 
 | Lower setting | A | B | C13 | C13L | C25 | C25L | D | E |
 |---|---|---|---|---|---|---|---|---|
-| Output power, dBm | 3.43 | 2.17 | 0.94 | 3.81 | 0.73 | 3.72 | -8.97 | 3.43 |
-| Drain efficiency, % | 31.6 | 21.2 | 15.9 | 35.3 | 15.0 | 34.2 | 1.6 | 9.3 |
-| PAE, % | 18.0 | 12.5 | 9.4 | 19.9 | 8.9 | 19.3 | 0.7 | 7.9 |
-| Total supply power, mW | 12.09 | 12.91 | 12.92 | 11.93 | 13.00 | 12.00 | 13.26 | 27.57 |
-| Drivers' share, % | 42.4 | 39.7 | 39.7 | 43.0 | 39.4 | 42.7 | 38.7 | 14.2 |
-| Saturation margin | 1.20 | 1.03 | 0.95 | 1.11 | 0.94 | 1.07 | 0.99 | 0.99 |
-| Drain at turn-on, V | 2.41 | 1.50 | 1.92 | 2.19 | 1.85 | 2.09 | 1.74 | never off |
-| Peak drain, V | 2.45 | 2.54 | 2.26 | 2.54 | 2.16 | 2.54 | 2.16 | 2.43 |
-| Largest MIM voltage, V | 1.99 | 2.06 | 1.53 | 1.68 | 1.43 | 1.68 | 1.75 | 1.98 |
-| High setting output power, dB | -0.27 | 0 | -0.21 | -0.47 | -0.39 | -0.63 | -3.04 | 0 |
-| High setting PAE, points | -1.6 | 0 | -1.5 | -3.0 | -2.8 | -4.1 | -17.4 | 0 |
+| Output power, dBm | 3.51 | 2.11 | 0.88 | 3.86 | 0.62 | 3.74 | -9.09 | 3.51 |
+| Drain efficiency, % | 31.2 | 20.5 | 15.4 | 34.6 | 14.4 | 33.3 | 1.5 | 9.4 |
+| PAE, % | 17.9 | 12.2 | 9.1 | 19.7 | 8.5 | 19.1 | 0.7 | 8.0 |
+| Total supply power, mW | 12.35 | 13.07 | 13.10 | 12.18 | 13.15 | 12.24 | 13.40 | 27.69 |
+| Drivers' share, % | 41.6 | 39.3 | 39.2 | 42.2 | 39.1 | 42.0 | 38.4 | 14.1 |
+| Saturation margin | 1.18 | 1.00 | 0.94 | 1.08 | 0.93 | 1.04 | 0.97 | 0.97 |
+| Drain at turn-on, V | 2.43 | 1.51 | 1.83 | 2.16 | 1.79 | 2.07 | 1.70 | never off |
+| Peak drain, V | 2.52 | 2.49 | 2.21 | 2.60 | 2.14 | 2.60 | 2.05 | 2.46 |
+| Largest MIM voltage, V | 2.03 | 2.01 | 1.51 | 1.68 | 1.42 | 1.68 | 1.65 | 1.98 |
+| High setting output power, dB | -0.25 | 0 | -0.21 | -0.45 | -0.38 | -0.62 | -2.99 | 0 |
+| High setting PAE, points | -1.6 | 0 | -1.6 | -3.0 | -2.9 | -4.2 | -17.7 | 0 |
 
-The high setting with no added switch gives 10.21 dBm and 30.3% PAE.
+The high setting with no added switch gives 10.37 dBm and 30.8% PAE.
 
 ## Result
 
 The model shows A, the built candidate, as the best. Its load change lets the 55 um segment work
-into about 440 ohm, so the lower setting keeps 48.6% drain efficiency and 29.4% PAE at tt, where
-every candidate without the load change (B, C13, C25, E) stays below 27% drain efficiency and
-18% PAE. Its return switch costs the high setting the least of any load change, 0.10 dB and 0.6
-points at tt and 0.27 dB and 1.6 points at slow_hot, and its saturation margin (1.27 at tt, 1.20
+into about 440 ohm, so the lower setting keeps 48.6% drain efficiency and 30.0% PAE at tt, where
+every candidate without the load change (B, C13, C25, E) reaches at most 25.8% drain efficiency
+and 17.0% PAE. Its return switch costs the high setting the least of any load change, 0.07 dB and 0.5
+points at tt and 0.25 dB and 1.6 points at slow_hot, and its saturation margin (1.23 at tt, 1.18
 at slow_hot) is the largest. Taking the shunt MIM off as well (C13L, C25L) raises the lower
-setting at slow_hot by 0.4 dB and 1.9 points at most, but loses 3.9 to 5.7 points of PAE at tt
-and costs the high setting about twice as much as A. D's bypass switch puts 1.05 pF on each of its terminals, which detunes
-both settings. Drive back-off (E) holds the whole switch in its saturation region and draws
-45.8 mW at tt for the same output power as A.
+setting at slow_hot by 0.35 dB and 1.8 points at most, but loses 4.3 to 6.2 points of PAE at tt
+and costs the high setting two to three times as much as A. D's bypass switch puts 1.05 pF on
+each of its terminals, which detunes both settings. Drive back-off (E) holds the whole switch in
+its saturation region and draws 45.9 mW at tt for the same output power as A.
 
-Note that A's drain is at 2.59 V at turn-on in the lower setting at tt (2.84 V from signoff sim
-at tt with LP high), so the shunt capacitance is partly discharged through the channel. The lower setting's
-load is not the zero-voltage-switching load of the shunt capacitance that the high setting
-keeps.
+Note that A's drain is at 2.64 V at turn-on in the lower setting at tt (2.84 V from signoff sim
+at tt with LP high), so the shunt capacitance is partly discharged through the channel. The
+lower setting's load is not the zero-voltage-switching load of the shunt capacitance that the
+high setting keeps.
