@@ -17,7 +17,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: setup tables budget bench wake rfgap idle pd cm loop startup balun check layout plot pex model datasheet \
 	balun-netlist \
-	corner crossings seeds zvs-scan
+	corner crossings seeds supply zvs-scan
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -58,6 +58,10 @@ crossings: $(STAMP)
 
 seeds: $(STAMP)
 	$(PYTHON) -m hunt_switch.sweeps seeds --corner slow_cold --jobs $(JOBS)
+
+# output power and PAE against supply in both settings at tt (doc/supply.md)
+supply: $(STAMP)
+	$(PYTHON) -m hunt_switch.sweeps supply --jobs 3
 
 # the model's drain at switch turn-on, one knob at a time, on the runs of make model at CORNER
 zvs-scan: corner $(STAMP) | build/model/$(CORNER)/spec/model/$(CORNER)/model.json
@@ -111,10 +115,10 @@ model: corner $(STAMP)
 # DATASHEET
 # The sign-off reports and model records are made only where missing, since a whole signoff
 # run takes about 35 minutes; rerun make check or make model to renew them.
-REPORTS := build/signoff/hunt_switch/report.json build/signoff/swcore/report.json
+REPORTS := build/signoff/hunt_switch/report.json build/signoff/swcore/report.json build/signoff/outsw/report.json
 RECORDS := $(foreach corner,$(CORNERS),build/model/$(corner)/spec/model/$(corner)/model.json)
 
-$(REPORTS): | $(STAMP) $(EXTRACTED)
+$(REPORTS): | $(STAMP) $(EXTRACTED) $(OUTSW_GDS)
 	signoff run signoff/$(word 3,$(subst /, ,$@)).toml; test -f $@
 
 $(RECORDS): | $(STAMP)

@@ -23,6 +23,8 @@ STRAP_PITCH = 4000  # nm, via4 lattice joining met4 to met5 under a strapped seg
 PLATE = 200  # met3 around capm
 MIM_CUT_INSET = 300  # capm edge to its first via3
 MIM_STRAP = 4000  # width of the met4 and met3 straps from a MIM to its nodes
+VSS_PAD = 10000  # nm, square
+VSS_PAD_OFFSET = 30000  # nm from the RET landing
 
 
 def nm(microns):
@@ -133,6 +135,15 @@ def draw(parameters=DEFAULT):
         layer = min(layers_at[node], key=ORDER.index)
         x, y = position[node]
         cell.add(gdstk.Label(port, (x / 1000, y / 1000), layer=LAYERS[layer][0], texttype=LABEL))
+
+    # VSS PAD
+    # The windings' substrate capacitance returns to VSS, which no winding reaches now that the
+    # ground return ends on RET, so a met3 pad beside the RET landing carries the VSS label for
+    # extraction; outsw's source lands there.
+    x, y = position[shape.ports["RET"]]
+    box(cell, LAYERS["met3"], x + VSS_PAD_OFFSET, y - VSS_PAD // 2, x + VSS_PAD_OFFSET + VSS_PAD, y + VSS_PAD // 2)
+    cell.add(gdstk.Label("VSS", ((x + VSS_PAD_OFFSET + VSS_PAD // 2) / 1000, y / 1000),
+                         layer=LAYERS["met3"][0], texttype=LABEL))
     return library
 
 

@@ -164,7 +164,7 @@ def test_layout_labels_every_port_on_metal_and_stays_on_grid(winding):
     library = load_layout().draw(parameters(winding))
     cell = next(cell for cell in library.cells if cell.name == "balun")
     labels = {label.text: label.layer for label in cell.labels}
-    assert set(labels) == {"DP", "DN", "CT", "OUT", "RET"}
+    assert set(labels) == {"DP", "DN", "CT", "OUT", "RET", "VSS"}
     assert all(layer in (69, 70, 71, 72) for layer in labels.values())
     assert labels["DP"] == labels["DN"] == 69
     for polygon in cell.polygons:
