@@ -130,9 +130,9 @@ def test_turn_on_drain_known_answer():
     t = timebase(points=2000)
     w = turn_on_waves(t)
     p_on, n_on = turn_on_expected()
-    assert measure.VBG_ABOVE_VTH == 0.7
-    assert p_on == pytest.approx(1.3363, abs=1e-3)
-    assert n_on == pytest.approx(1.0784, abs=1e-3)
+    assert measure.VBG_ABOVE_VTH == 0.5
+    assert p_on == pytest.approx(1.0166, abs=1e-3)
+    assert n_on == pytest.approx(0.9069, abs=1e-3)
     window = (20 / F0, 30 / F0)
     assert measure.turn_on_drain(t, w["vbp"], w["dp"], *window) == pytest.approx(p_on, abs=0.01)
     assert measure.turn_on_drain(t, w["vbn"], w["dn"], *window) == pytest.approx(n_on, abs=0.01)
@@ -151,8 +151,8 @@ def test_pa_prints_the_worse_turn_on_in_either_order(swap):
 def test_pa_keeps_the_sign_of_a_drain_below_ground():
     t = timebase(points=2000)
     w = turn_on_waves(t)
-    w["dn"] = w["dn"] - 3.0
-    assert measure.pa(t, w)["vd_on_v"] == pytest.approx(turn_on_expected()[1] - 3.0, abs=0.01)
+    w["dn"] = w["dn"] - 2.0
+    assert measure.pa(t, w)["vd_on_v"] == pytest.approx(turn_on_expected()[1] - 2.0, abs=0.01)
 
 
 def test_turn_on_drain_needs_one_rising_crossing_a_cycle():
