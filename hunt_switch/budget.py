@@ -22,7 +22,7 @@ DESIGN = {
     "f0": 2.44e9,
     "gate_swing": 0.8,  # first guess of the amplitude at VBP and VBN
     "balun": {"q": 30.0, "loss_db": 0.39, "load": complex(65.0, 103.0)},  # drawn balun at tt (make balun; Q of a primary half from hunt_switch.inductance)
-    "enbias": {"vbg_above_vth": 0.7},  # high setting; about 0.55 V in the lower one (cells/enbias.spice)
+    "enbias": {"vbg_above_vth": 0.5},  # under both settings' bias (0.7 V high, 0.55 V lower), so every gate crosses it
     "predrv": {"taper": 2.1},
     "inbuf_enbias_power": 1e-3,
     "rfin_absorbed": 1e-3,  # all of 0 dBm available, an upper bound
