@@ -100,11 +100,23 @@ pex: corner $(GDS)
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/pex/$$bench-$(CORNER) || exit 1; \
 	done
 
+# The tests and the short configurations run beside the long one, each into its own log under
+# build/check, printed once all have ended; the long one prints as it goes. Any failure fails.
+LONG_CONFIG := signoff/hunt_switch.toml
+CHECK_LOGS := build/check
 check: $(STAMP) $(EXTRACTED) $(BALUN_GDS) $(OUTSW_GDS)
-	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; \
-	done
+	@rm -rf $(CHECK_LOGS); mkdir -p $(CHECK_LOGS); \
+	$(PYTHON) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & pids="$$!"; \
+	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
+	  signoff run $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(LONG_CONFIG)"; status=0; signoff run $(LONG_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "$(PYTHON) -m pytest -q tests"; cat $(CHECK_LOGS)/pytest.log; \
+	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
+	  echo "signoff run $$config"; cat $(CHECK_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # MODEL
 # The model bench simulates its own switch, driver, balun and pa runs at CORNER.

@@ -3,7 +3,9 @@ idle bench: carrier removed, EN high
 
 .param f0=2.44e9 tp={1/f0}
 * EN rises at 2 ns, so the wake-up transient excites any oscillation. 100 ns of settling, then
-* 100 cycles for the tone search.
+* 100 cycles for the tone search, which asks for steps of at most 12.8 ps (four points in each
+* period of 8 f0): the largest step is 12 ps. Against 5 ps, the tone and the supply current read
+* the same to four digits at tt, slow_hot and fast_hot (doc/transient-step.md).
 
 vdd vdd 0 {vdd}
 vemf emf 0 0
@@ -25,7 +27,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 option rshunt=1e12
-tran 2p 141n 0 5p
+tran 2p 141n 0 12p
 wrdata idle.dat v(rfout) v(vdd) i(vdd)
 .endc
 .end

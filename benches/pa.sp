@@ -4,14 +4,22 @@ pa bench: hunt_switch at the carrier, EN high
 .param f0=2.44e9 tp={1/f0} tedge=50p
 * 0.5087 V trapezoid with 50 ps edges: fundamental 0.632 V peak, 0 dBm available into 50 ohm
 .param vrf=0.5087
-* 50 ns of settling, then two 10-cycle windows. Against 70 ns of settling, the high setting at
-* slow_hot reads 0.015 dB of output power and 0.05 points of PAE lower and H2 0.5 dB higher, the
-* lower setting there reads H2 1.0 dB lower (at -40 dBc), and fast_hot does not move.
-.param tstop=70n
+* 32 ns of settling from the carrier's mean, then two 10-cycle windows. Against a 70 ns run from
+* the same start, slow_cold reads 0.08 dB of output power and 0.25 points of PAE lower (the gate
+* bias still drifts there), the other corners and settings within 0.01 dB and 0.1 point, H2
+* within 0.45 dB everywhere (doc/transient-step.md).
+.param tstop=40n
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
-vemf emf 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+* CARRIER
+* The trapezoid's own source rests at its low level at the operating point, so a second source
+* lifts the EMF by vrf there and falls to zero over the first edge: the carrier starts from its
+* mean, 0 V, as after a long run, and the input coupling capacitor starts at its settled charge.
+* Started from -vrf instead, the input buffer held still for 8 ns and the switch gate bias took
+* tens of ns to recover (doc/transient-step.md).
+vcar car 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+vstart emf car pulse({vrf} 0 0 {tedge} {tedge} 1 2)
 rsrc emf rfin 50
 
 * EN through a kit inverter on its own supply, held high

@@ -6,11 +6,12 @@ rfgap bench: carrier off for 100 ns and back, EN high
 .param vrf=0.5087
 
 * CARRIER TIMING
-* 98 cycles (40 ns) on, exactly 244 cycles (100 ns) off, then on until 240 ns. At the slow
-* corners the output is still short of its final power when the carrier stops. The figures do
-* not depend on it, because both gates relax to VBG during the gap and their extremes come at
-* the return; a 70 ns first burst gave the same figures at every corner.
-.param ncycon=98 ncycgap=244
+* 49 cycles (20 ns) on from the carrier's mean, exactly 244 cycles (100 ns) off, then on until
+* 220 ns, 100 ns after the return, so that the final power is read as late as before. The
+* figures do not depend on the first burst's length, because both gates relax to VBG during the
+* gap and their extremes come at the return; 40 and 70 ns first bursts from the trapezoid's low
+* level gave the same figures at every corner (doc/transient-step.md).
+.param ncycon=49 ncycgap=244
 .param tstop={ncycon*tp} tback={(ncycon+ncycgap)*tp}
 
 vdd vdd 0 {vdd}
@@ -18,7 +19,9 @@ vdd vdd 0 {vdd}
 * GATED CARRIER
 * The gate ramps in 50 ps while the trapezoid rests at its low level, 100 ps before a cycle
 * starts, so the carrier stops and restarts at whole cycles with no edge faster than its own.
-vcarrier carrier 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+vcar car 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+* starts from its mean, 0 V, as in the pa bench (doc/transient-step.md)
+vstart carrier car pulse({vrf} 0 0 {tedge} {tedge} 1 2)
 vgate gate 0 pwl(0 1 {tstop-2*tedge} 1 {tstop-tedge} 0 {tback-2*tedge} 0 {tback-tedge} 1)
 bemf emf 0 v=v(carrier)*v(gate)
 rsrc emf rfin 50
@@ -44,7 +47,7 @@ rload rfout 0 50
 set num_threads=1
 option rshunt=1e12
 save v(rfout) v(emf) v(xdut.vbp) v(xdut.vbn) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
-tran 1p 240n 0 5p
+tran 1p 220n 0 5p
 wrdata rfgap.dat v(rfout) v(emf) v(xdut.vbp) v(xdut.vbn) v(xdut.dp) v(xdut.dn) v(xdut.xsw.shp) v(xdut.xsw.shn) v(xdut.xsw.gp) v(xdut.xsw.gn) v(xdut.xsw.gps) v(xdut.xsw.gns) v(xdut.vbps) v(xdut.vbns) v(xdut.out)
 .endc
 .end

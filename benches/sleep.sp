@@ -4,15 +4,23 @@ sleep bench: EN falls with the carrier applied, as at the end of every burst
 .param f0=2.44e9 tp={1/f0} tedge=50p
 * 0.5087 V trapezoid with 50 ps edges: fundamental 0.632 V peak, 0 dBm available into 50 ohm
 .param vrf=0.5087
-* 30 ns of operation from preset coupling MIMs, then EN falls; 120 ns of power-down follow
-.param toff=30n
+* 20 ns of operation from preset coupling MIMs and the carrier's mean, then EN falls; 120 ns of
+* power-down follow
+.param toff=20n
 .param tstop={toff+120n}
 .csparam toff={toff}
 .csparam tstop={tstop}
 .csparam ven_half={vdd/2}
 
 vdd vdd 0 {vdd}
-vemf emf 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+* CARRIER
+* The trapezoid's own source rests at its low level at the operating point, so a second source
+* lifts the EMF by vrf there and falls to zero over the first edge: the carrier starts from its
+* mean, 0 V, as after a long run, and the input coupling capacitor starts at its settled charge.
+* Started from -vrf instead, the input buffer held still for 8 ns and the switch gate bias took
+* tens of ns to recover (doc/transient-step.md).
+vcar car 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
+vstart emf car pulse({vrf} 0 0 {tedge} {tedge} 1 2)
 rsrc emf rfin 50
 
 * EN through a kit inverter on its own supply

@@ -64,9 +64,10 @@ Review of the plan
      - The pa bench measured while the gate bias was still settling, giving up to 0.8 dB of
        false power and a false H2 near -21 dBc at slow_hot.
      - medium
-     - The coupling capacitors start at their settled charge by ``.ic``, the run settles for
-       70 ns, and the bench refuses a run whose last two 10-cycle windows differ by more than
-       0.05 dB or 1 dB in H2.
+     - The coupling capacitors start at their settled charge by ``.ic``, the carrier starts
+       from its mean, the run settles for 32 ns (40 ns in all; 70 ns before the carrier start
+       was changed, doc/transient-step.md), and the bench refuses a run whose last two 10-cycle
+       windows differ by more than 0.05 dB or 1 dB in H2.
      - pa at slow_hot, ``--at tstop=33.2n`` (windows from 25 ns): the bench refuses the run,
        since its windows differ by 0.67 dB in output power and 3.5 dB in H2. With
        ``--at tstop=200n``: 8.15 dBm and -24.3 dBc, against 8.06 dBm and -24.4 dBc at the

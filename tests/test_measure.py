@@ -396,10 +396,10 @@ def test_main_needs_a_run_folder(monkeypatch):
 # GARBLED RECORDS
 
 def test_stop_time_of_each_bench_deck():
-    assert measure.stop_time("pa") == pytest.approx(70e-9)
-    assert measure.stop_time("wake") == pytest.approx(150e-9)
-    assert measure.stop_time("rfgap") == pytest.approx(240e-9)
-    assert measure.stop_time("change") == pytest.approx(240e-9)
+    assert measure.stop_time("pa") == pytest.approx(40e-9)
+    assert measure.stop_time("wake") == pytest.approx(140e-9)
+    assert measure.stop_time("rfgap") == pytest.approx(220e-9)
+    assert measure.stop_time("change") == pytest.approx(200e-9)
     assert measure.stop_time("idle") == pytest.approx(141e-9)
 
 
@@ -445,7 +445,7 @@ def test_main_refuses_a_record_cut_to_a_third(tmp_path, capsys):
     short_t, short_w = measure.load(tmp_path / "pa.dat", measure.PA_COLUMNS)
     assert measure.pa(short_t, short_w)["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert measure.main(["pa", "--dir", str(tmp_path)]) == 1
-    assert "not from 0 to the deck's stop at 7e-08 s" in capsys.readouterr().err
+    assert "not from 0 to the deck's stop at 4e-08 s" in capsys.readouterr().err
 
 
 def test_main_refuses_a_record_without_its_start(tmp_path, capsys):

@@ -182,7 +182,7 @@ Two commands do all the set-up on a fresh machine, each installing the Python pa
 ```
 make bench            # pa bench at CORNER=tt: output power, PAE, H2 and supply current
 make bench LP=1       # the same in the lower setting
-make check            # the tests, then signoff run on every configuration in signoff/
+make check            # the tests and signoff run on every configuration in signoff/, side by side
 ```
 
 On a fresh clone the tests are run through `make check`, because one of them reads the extracted

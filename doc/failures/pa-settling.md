@@ -21,3 +21,11 @@ signoff/hunt_switch.toml`, pa, extracted swcore, drawn balun): output power with
 tt, 0.005 dB at slow_cold, 0.002 dB at slow_hot and 0.0002 dB at fast_hot, and H2 within 0.01,
 0.06, 0.06 and 0.004 dB, against the bench's 0.05 dB and 1 dB. The rails' duty error stays as
 inbuf-trip-point.md gives it; no pending row is kept, since every row it bears on is met.
+
+## Start from the carrier's mean
+
+A further cause of the slow start was the bench itself: the trapezoid source rests at -vrf at
+the operating point, so the input buffer held still for the first 8 ns (at slow_cold) and the
+drivers rested high, kicking the gates. The carrier benches now start from the carrier's mean,
+and pa runs 40 ns; the figures against the 70 ns runs and the slow_cold tail that remains are in
+doc/transient-step.md ("Carrier start and run lengths").
