@@ -32,7 +32,9 @@ let w0 = 2*pi*f0
 
 * CHANNEL
 * Drain sweep inside, gate sweep outside; the source current is the switch current negated.
-dc vdp 0 5.5 0.05 vgp 0 2.6 0.05
+* The gate reaches 2.61 V at fast_hot with the gate bias 0.7 V over threshold, past the 2.6 V
+* that this sweep once stopped at, so it runs to 3.0 V.
+dc vdp 0 5.5 0.05 vgp 0 3.0 0.05
 wrdata switch_iv.dat -i(vdp) v(vbp)
 
 * DRAIN CAPACITANCE

@@ -54,69 +54,67 @@ signoff's own table words each row "on the schematic", and the Source column bel
 netlists that each row's bench holds. The rows named lp_ and model_pout_lp are judged in the
 lower setting, their benches taking `lp=1` (LP high), and the lp_change rows toggle LP both ways.
 The tables below are written by `python3 -m hunt_switch.datasheet --readme` from the reports in
-`build/signoff/`, and are rewritten by the same command after every `signoff run`.
+`build/signoff/`, and are rewritten by the same command after every `signoff run`. The tables
+here come from the reports of `.ci/run` on a fresh clone of 4419e96 (exit 0, 26 min 30 s on 8
+cores; doc/transient-step.md, "CI time").
 
 <!-- results: written by python3 -m hunt_switch.datasheet --readme -->
 
-From `signoff run signoff/hunt_switch.toml`, which ended SIGNOFF FAIL. The worst figure over the row's corners is given with its corner, and a row without a limit by its range. Rows of the lower setting were run with LP high.
-
-That run was made on inputs that have changed since: `build/gds/outsw.gds` and `build/gds/swcore.gds`. Its figures are those of the earlier inputs until `signoff run signoff/hunt_switch.toml` is run again.
+From `signoff run signoff/hunt_switch.toml`, which ended SIGNOFF OPEN. The worst figure over the row's corners is given with its corner, and a row without a limit by its range. Rows of the lower setting were run with LP high.
 
 | Row | Parameter | Setting | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|---|
-| pout_tt | Output power into 50 ohm at 1.80 V, typical | high | at least 10 dBm | 12.51 dBm | tt | extracted swcore and outsw, other blocks schematic | met |
-| pout | Output power into 50 ohm, every corner | high | at least 8 dBm | 9.810 dBm | slow_hot | extracted swcore and outsw, other blocks schematic | met |
-| pae | PAE over all supply power, worst corner | high | at least 25 % | 26.80 % | slow_hot | extracted swcore and outsw, other blocks schematic | met |
-| pae_tt_stretch | PAE at typical (stretch) | high | at least 35 % | 35.54 % | tt | extracted swcore and outsw, other blocks schematic | met (stretch) |
-| h2 | Second harmonic at the 50 ohm port, every corner | high | at most -25 dBc | -27.31 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| h2_mismatch | Second harmonic under fixed-seed mismatch, typical | high | at most -25 dBc | -27.21 dBc | tt sample 7 | extracted swcore and outsw, other blocks schematic | met |
-| h2_stretch | Second harmonic, every corner (stretch) | high | at most -35 dBc | -27.31 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | missed (stretch) |
-| wake | EN to within 1 dB of final output power, RF applied | high | at most 200 ns | 47.95 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
+| pout_tt | Output power into 50 ohm at 1.80 V, typical | high | at least 10 dBm | 12.50 dBm | tt | extracted swcore and outsw, other blocks schematic | met |
+| pout | Output power into 50 ohm, every corner | high | at least 8 dBm | 9.813 dBm | slow_hot | extracted swcore and outsw, other blocks schematic | met |
+| pae | PAE over all supply power, worst corner | high | at least 25 % | 26.84 % | slow_hot | extracted swcore and outsw, other blocks schematic | met |
+| pae_tt_stretch | PAE at typical (stretch) | high | at least 35 % | 35.57 % | tt | extracted swcore and outsw, other blocks schematic | met (stretch) |
+| h2 | Second harmonic at the 50 ohm port, every corner | high | at most -25 dBc | -27.30 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| h2_mismatch | Second harmonic under fixed-seed mismatch, typical | high | at most -25 dBc | -27.23 dBc | tt sample 7 | extracted swcore and outsw, other blocks schematic | met |
+| h2_stretch | Second harmonic, every corner (stretch) | high | at most -35 dBc | -27.30 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | missed (stretch) |
+| wake | EN to within 1 dB of final output power, RF applied | high | at most 200 ns | 47.54 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
 | pd_current | Supply current in power-down (the specification's corner is fast at 85 C) | high | at most 2 uA | 0.1126 uA | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| pdc | Total supply power, RF applied, typical | high | at most 60 mW | 50.01 mW | tt | extracted swcore and outsw, other blocks schematic | met |
+| pdc | Total supply power, RF applied, typical | high | at most 60 mW | 49.95 mW | tt | extracted swcore and outsw, other blocks schematic | met |
 | idle_tone | Largest output tone with RF removed and EN high | high | at most -30 dBm | -110.0 dBm | tt | extracted swcore and outsw, other blocks schematic | met |
 | idle_current | Supply current with RF removed and EN high (reported) | high | none | 14.58 to 30.58 mA | least at slow_hot, greatest at fast_hot | extracted swcore and outsw, other blocks schematic | measured, no limit (stretch) |
 | cm_peak | Common-mode impedance peak at the drains, within 10% of 2f0 = 4.88 GHz | high | 4.39 to 5.37 GHz | 4.692 GHz | slow_hot | extracted swcore, other blocks schematic | met |
 | loop_pm | Phase margin of the input buffer's resistive-feedback loop | high | at least 45 deg | 79.99 deg | slow_cold | schematic | met |
 | startup | Input buffer self-bias settled after EN, RF removed, within the wake-up time | high | at most 200 ns | 15.15 ns | slow_hot | schematic | met |
-| model_pout | Model output power against the extracted transistors, magnitude, typical | high | at most 0.5 dB | 0.2533 dB | tt | model | met |
-| mim_stress_pa | Largest voltage across any MIM capacitor, carrier applied | high | at most 5 V | 3.610 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| model_pout | Model output power against the extracted transistors, magnitude, typical | high | at most 0.5 dB | 0.2554 dB | tt | model | met |
+| lp_change | LP changed with EN high and RF on, to within 1 dB of the new setting's final output power, the slower direction | LP toggled | at most 200 ns | 36.89 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
+| lp_change_mim | Largest voltage across any MIM capacitor while LP changes both ways | LP toggled | at most 5 V | 3.625 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_change_gate_max | Highest switch gate voltage while LP changes both ways | LP toggled | at most 5.5 V | 2.534 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_change_gate_min | Lowest switch gate voltage while LP changes both ways | LP toggled | at least -5.5 V | -0.09881 V | slow_cold | extracted swcore and outsw, other blocks schematic | met |
+| mim_stress_rfgap | Largest voltage across any MIM capacitor when the carrier returns after a 100 ns gap with EN high | high | at most 5 V | 3.613 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| rfgap_recovery | Carrier back after a 100 ns gap with EN high, to within 1 dB of final output power | high | at most 200 ns | 7.377 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
+| mim_stress_sleep | Largest voltage across any MIM capacitor from EN falling with the carrier applied to 120 ns later | high | at most 5 V | 3.696 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| sleep_current | Supply current 100 ns after EN falls with the carrier applied, averaged over ten cycles | high | at most 2 uA | 0.03697 uA | slow_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_wake | EN to within 1 dB of final output power with LP high, RF applied | lower, LP high | at most 200 ns | 27.46 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
+| lp_mim_stress_wake | Largest voltage across any MIM capacitor from EN to settled operation with LP high | lower, LP high | at most 5 V | 3.178 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_sleep_current | Supply current 100 ns after EN falls with LP high and the carrier applied | lower, LP high | at most 2 uA | 0.1596 uA | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_mim_stress_sleep | Largest voltage across any MIM capacitor from EN falling with LP high to 120 ns later | lower, LP high | at most 5 V | 3.219 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_idle_tone | Largest output tone with RF removed, EN high and LP high | lower, LP high | at most -30 dBm | -66.88 dBm | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_idle_current | Supply current with RF removed, EN high and LP high (reported) | lower, LP high | none | 3.843 to 8.462 mA | least at slow_hot, greatest at fast_hot | extracted swcore and outsw, other blocks schematic | measured, no limit (stretch) |
+| lp_pd | Supply current in power-down with LP high | lower, LP high | at most 2 uA | 0.1127 uA | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| mim_stress_pa | Largest voltage across any MIM capacitor, carrier applied | high | at most 5 V | 3.611 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
 | mim_stress_wake | Largest voltage across any MIM capacitor from EN to settled operation | high | at most 5 V | 3.645 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| mim_stress_rfgap | Largest voltage across any MIM capacitor when the carrier returns after a 100 ns gap with EN high | high | at most 5 V | 3.610 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| mim_stress_sleep | Largest voltage across any MIM capacitor from EN falling with the carrier applied to 120 ns later | high | at most 5 V | 3.614 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| sleep_current | Supply current 100 ns after EN falls with the carrier applied, averaged over ten cycles | high | at most 2 uA | 0.3012 uA | tt | extracted swcore and outsw, other blocks schematic | met |
 | switch_ron | Switch on-resistance at the top of the gate swing, from the model's switch and driver runs | high | at most 25 ohm | 16.24 ohm | tt | model | met |
 | balun_il | Insertion loss of the drawn balun at f0, differential drive into 50 ohm, on the netlist generated from its geometry | high | at most 0.7 dB | 0.5911 dB | slow_hot | schematic: the generated netlist | met |
 | cm_centre | Common-mode impedance peak at the drains with the drawn balun, within 5% of 2 f0 = 4.88 GHz | high | 4.636 to 5.124 GHz | 4.782 GHz | tt | extracted swcore, other blocks schematic | met |
-| h3_stretch | Third harmonic at the 50 ohm port against the fundamental | high | at most -30 dBc | -34.37 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | met (stretch) |
-| rfgap_recovery | Carrier back after a 100 ns gap with EN high, to within 1 dB of final output power | high | at most 200 ns | 7.377 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
-| lp_pout_tt | Output power into 50 ohm in the lower setting at 1.80 V, typical | lower, LP high | 4 to 7 dBm | 6.866 dBm | tt | extracted swcore and outsw, other blocks schematic | met |
-| lp_pout | Output power into 50 ohm in the lower setting, every corner | lower, LP high | 2.5 to 8.5 dBm | not measured |  | extracted swcore and outsw, other blocks schematic | not measured |
+| h3_stretch | Third harmonic at the 50 ohm port against the fundamental | high | at most -30 dBc | -34.35 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | met (stretch) |
+| lp_pout_tt | Output power into 50 ohm in the lower setting at 1.80 V, typical | lower, LP high | 4 to 7 dBm | 6.864 dBm | tt | extracted swcore and outsw, other blocks schematic | met |
+| lp_pout | Output power into 50 ohm in the lower setting, every corner | lower, LP high | 2.5 to 8.5 dBm | 3.352 dBm | slow_hot | extracted swcore and outsw, other blocks schematic | met |
 | lp_pdc | Total supply power in the lower setting, RF applied, typical | lower, LP high | at most 16 mW | 17.15 mW | tt | extracted swcore and outsw, other blocks schematic | unmet, pending (missed) |
 | lp_pae_tt | PAE over all supply power in the lower setting, typical | lower, LP high | at least 25 % | 28.14 % | tt | extracted swcore and outsw, other blocks schematic | met |
-| lp_pae | PAE over all supply power in the lower setting, every corner | lower, LP high | at least 18 % | not measured |  | extracted swcore and outsw, other blocks schematic | unmet, pending (not measured) |
-| lp_h2 | Second harmonic at the 50 ohm port in the lower setting, every corner | lower, LP high | at most -25 dBc | not measured |  | extracted swcore and outsw, other blocks schematic | not measured |
-| lp_h2_mismatch | Second harmonic in the lower setting under fixed-seed mismatch, typical | lower, LP high | at most -25 dBc | -32.73 dBc | tt sample 2 | extracted swcore and outsw, other blocks schematic | met |
-| lp_change | LP changed with EN high and RF on, to within 1 dB of the new setting's final output power, the slower direction | LP toggled | at most 200 ns | 36.89 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
-| lp_change_mim | Largest voltage across any MIM capacitor while LP changes both ways | LP toggled | at most 5 V | 3.625 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_change_gate_max | Highest switch gate voltage while LP changes both ways | LP toggled | at most 5.5 V | 2.524 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_change_gate_min | Lowest switch gate voltage while LP changes both ways | LP toggled | at least -5.5 V | -0.1151 V | tt | extracted swcore and outsw, other blocks schematic | met |
-| lp_pd | Supply current in power-down with LP high | lower, LP high | at most 2 uA | 0.1127 uA | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_wake | EN to within 1 dB of final output power with LP high, RF applied | lower, LP high | at most 200 ns | 27.46 ns | slow_cold | extracted swcore and outsw, other blocks schematic | met |
-| lp_mim_stress_wake | Largest voltage across any MIM capacitor from EN to settled operation with LP high | lower, LP high | at most 5 V | 3.178 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_sleep_current | Supply current 100 ns after EN falls with LP high and the carrier applied | lower, LP high | at most 2 uA | 0.1831 uA | tt | extracted swcore and outsw, other blocks schematic | met |
-| lp_mim_stress_sleep | Largest voltage across any MIM capacitor from EN falling with LP high to 120 ns later | lower, LP high | at most 5 V | 3.200 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_mim_stress_pa | Largest voltage across any MIM capacitor in the lower setting, carrier applied | lower, LP high | at most 5 V | not measured |  | extracted swcore and outsw, other blocks schematic | not measured |
-| lp_idle_tone | Largest output tone with RF removed, EN high and LP high | lower, LP high | at most -30 dBm | -66.88 dBm | fast_hot | extracted swcore and outsw, other blocks schematic | met |
-| lp_idle_current | Supply current with RF removed, EN high and LP high (reported) | lower, LP high | none | 3.843 to 8.462 mA | least at slow_hot, greatest at fast_hot | extracted swcore and outsw, other blocks schematic | measured, no limit (stretch) |
-| model_pout_lp | Model output power in the lower setting against the transistors, typical | lower, LP high | -0.5 to 0.5 dB | 0.3283 dB | tt | model | met |
+| lp_pae | PAE over all supply power in the lower setting, every corner | lower, LP high | at least 18 % | 17.28 % | slow_hot | extracted swcore and outsw, other blocks schematic | unmet, pending (missed) |
+| lp_h2 | Second harmonic at the 50 ohm port in the lower setting, every corner | lower, LP high | at most -25 dBc | -26.95 dBc | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_mim_stress_pa | Largest voltage across any MIM capacitor in the lower setting, carrier applied | lower, LP high | at most 5 V | 3.201 V | fast_hot | extracted swcore and outsw, other blocks schematic | met |
+| lp_h2_mismatch | Second harmonic in the lower setting under fixed-seed mismatch, typical | lower, LP high | at most -25 dBc | -32.76 dBc | tt sample 2 | extracted swcore and outsw, other blocks schematic | met |
+| model_pout_lp | Model output power in the lower setting against the transistors, typical | lower, LP high | -0.5 to 0.5 dB | 0.3300 dB | tt | model | met |
 
 Rows that stand in `signoff/pending`, with the reason given there:
 
 - lp_pdc: out of reach after three attempts: the lower setting draws 17.1 mW at tt against 16 mW (pa with LP high, extracted swcore and outsw, signoff sim at tt); the best attempt drew 15.34 mW on the schematic with a 0.28 active segment and predrv stage 3 split, where PAE at slow_hot fell to 17.9% and the split cost the high setting 0.5 points at slow_hot; the attempts and their figures are in doc/failures/lp-supply-power.md
 - lp_pae: out of reach after three attempts: PAE in the lower setting is 17.3% at slow_hot against 18% (pa with LP high, extracted swcore and outsw, signoff sim at slow_hot; 28.1% at tt); the best attempt reached 19.0% at slow_hot on the schematic with predrv stage 3 split, 15.9% once swcore was extracted; every step that raises it raises the supply power at tt (row lp_pdc); doc/failures/lp-supply-power.md
-
-- lp_pout, lp_h2 and lp_mim_stress_pa were not measured: 1 of 4 runs gave no value: at slow_cold lp=1, the post of bench pa exited with 1: measure pa: the gate rises through its threshold 0 times in 10 cycles; see build/signoff/hunt_switch/spec/pa/slow_cold_lp_1/post.log.
 
 From `signoff run signoff/swcore.toml`, which ended SIGNOFF PASS. The worst figure over the row's corners is given with its corner, and a row without a limit by its range.
 

@@ -190,6 +190,39 @@ needs the tighter control, so every bench keeps reltol 1e-4 and its 5 ps step (1
 
 ## CI time
 
+### With the carrier start and shorter runs
+
+`.ci/run` on a fresh clone of 4419e96 with a copy of the lock beside it, an empty HOME and
+CI=true, 8 cores, exit 0: 26 min 30 s (1590 s). hunt_switch spec 1332 s, faults 247 s; pytest
+(406 passed, 1 xfailed, 62 s) and the balun, outsw and swcore runs ran beside hunt_switch
+(`make check`). The same on a fresh clone of 17ecb5e, before these changes: 28 min 50 s, spec
+1498 s, faults 188 s, with the tests and the other configurations after hunt_switch.
+
+Time of each bench's runs in that run (from each run folder's first to its last write, with eight
+runs sharing the eight cores), seconds:
+
+| pa (48 runs) | change (4) | wake (6) | rfgap (4) | sleep (6) | idle (6) | model (1) | pd (5) | startup, cm, loop, balun (16) | Sum | Spec phase |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3803 | 1571 | 1539 | 1337 | 1202 | 364 | 311 | 213 | 39 | 10380 | 1332 |
+
+The cores stay busy through the spec phase (the sum over eight is 1298 s against 1332 s), so the
+order of the rows no longer leaves a tail; what is left is work. A pa run takes 55 to 65 s alone
+and 75 to 110 s with eight sharing the cores; the 40 mismatch seeds of h2_mismatch and
+lp_h2_mismatch alone take about 3100 core-seconds. The faults phase is bounded by switch_length,
+whose model bench makes eight runs two at a time (about 235 s), and return_bias_enable's two
+sleep runs (about 200 s).
+
+The 12 minutes asked for are missed by more than twice. Reaching them would take the cost of the
+run set down to about a third. What is left to do so is the looser step control (rejected above,
+for the lower setting's PAE and H2), fewer corners or seeds (fixed by the rows), or a smaller
+extracted netlist: swcore extracts as 144 devices and outsw as 45, one per finger, against 20
+and 6 instances in their schematics, and the extracted core alone roughly doubles a pa run (55 s
+with the swcore schematic against 101 s extracted, ngspice on the 70 ns tt deck, three runs side
+by side).
+
+### Release 1
+
+
 `.ci/run` on a fresh clone of 72e3d7b with a copy of the lock beside it, an empty HOME and
 CI=true, exit 0:
 
