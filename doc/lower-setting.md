@@ -50,6 +50,12 @@ the drain at VDD, from `switch_lp`, over the peak switch current of the solved c
 The return switch is one 1600 um device in its schematic, for which the kit has no bin, so
 every run here takes swcore and outsw extracted and none runs with `--schematic`.
 
+These runs were made before 4419e96, while the pa bench ran 70 ns from the trapezoid's low level. The
+bench now starts from the carrier's mean and runs 40 ns (4419e96); at tt and slow_hot its
+figures moved by at most 0.005 dB of output power and 0.05 point of PAE in either setting
+(doc/transient-step.md, "Carrier start and run lengths"). The model and candidate runs were not
+repeated on the new bench.
+
 ## Model against the transistors
 
 The model error is the one that the model bench prints against its own pa runs
