@@ -103,17 +103,18 @@ pex: corner $(GDS)
 # The tests and the short configurations run beside the long one, each into its own log under
 # build/check, printed once all have ended; the long one prints as it goes. Any failure fails.
 LONG_CONFIG := signoff/hunt_switch.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
 CHECK_LOGS := build/check
 check: $(STAMP) $(EXTRACTED) $(BALUN_GDS) $(OUTSW_GDS)
 	@rm -rf $(CHECK_LOGS); mkdir -p $(CHECK_LOGS); \
 	$(PYTHON) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & pids="$$!"; \
-	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
+	for config in $(SHORT_CONFIGS); do \
 	  signoff run $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "signoff run $(LONG_CONFIG)"; status=0; signoff run $(LONG_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	echo "$(PYTHON) -m pytest -q tests"; cat $(CHECK_LOGS)/pytest.log; \
-	for config in $(filter-out $(LONG_CONFIG),$(CONFIGS)); do \
+	for config in $(SHORT_CONFIGS); do \
 	  echo "signoff run $$config"; cat $(CHECK_LOGS)/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status

@@ -9,18 +9,13 @@ change bench: LP toggled with EN high and the carrier on, both directions
 * 30 ns in the high setting, 70 ns in the lower one, then 100 ns back in the high one. Each
 * direction's final power is that of its last 10 cycles, which must agree with the 10 before.
 * The return to the high setting keeps 100 ns: at slow_cold its output still creeps up by
-* 0.25 dB between 70 and 100 ns, and a final power read early would shorten the change time
+* 0.24 dB between 70 and 100 ns, and a final power read early would shorten the change time
 * (31.6 ns against 36.9 ns, doc/transient-step.md).
 .param tlow=30n thigh=100n tstop=200n
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
-* CARRIER
-* The trapezoid's own source rests at its low level at the operating point, so a second source
-* lifts the EMF by vrf there and falls to zero over the first edge: the carrier starts from its
-* mean, 0 V, as after a long run, and the input coupling capacitor starts at its settled charge.
-* Started from -vrf instead, the input buffer held still for 8 ns and the switch gate bias took
-* tens of ns to recover (doc/transient-step.md).
+* CARRIER, starting from its mean, 0 V, as in the pa bench (doc/transient-step.md)
 vcar car 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
 vstart emf car pulse({vrf} 0 0 {tedge} {tedge} 1 2)
 rsrc emf rfin 50

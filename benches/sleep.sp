@@ -13,12 +13,7 @@ sleep bench: EN falls with the carrier applied, as at the end of every burst
 .csparam ven_half={vdd/2}
 
 vdd vdd 0 {vdd}
-* CARRIER
-* The trapezoid's own source rests at its low level at the operating point, so a second source
-* lifts the EMF by vrf there and falls to zero over the first edge: the carrier starts from its
-* mean, 0 V, as after a long run, and the input coupling capacitor starts at its settled charge.
-* Started from -vrf instead, the input buffer held still for 8 ns and the switch gate bias took
-* tens of ns to recover (doc/transient-step.md).
+* CARRIER, starting from its mean, 0 V, as in the pa bench (doc/transient-step.md)
 vcar car 0 pulse({-vrf} {vrf} 0 {tedge} {tedge} {tp/2-tedge} {tp})
 vstart emf car pulse({vrf} 0 0 {tedge} {tedge} 1 2)
 rsrc emf rfin 50
