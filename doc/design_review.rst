@@ -393,6 +393,11 @@ The datasheet and the commands
      - No change: ``make check`` extracts the core before pytest runs. Running pytest alone on
        a fresh clone fails that test, which names the missing file.
      - ``.ci/run`` on a fresh clone.
+   * - DS6
+     - VDD, the balun's centre tap, had only its range stated.
+     - medium
+     - Port tables and operating conditions require a low-impedance source at the pin.
+     - pa at fast_hot with 1 nH to an undecoupled pin, run outside the repository: PAE 24.9%.
 
 Review of release 1
 -------------------

@@ -1454,7 +1454,12 @@ def corners_section(config):
              corner.get("res", "nominal"), corner.get("cap", "nominal")]
             for corner in config.corners]
     header = ["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"]
-    return lines + table(header, rows) + [""]
+    return lines + table(header, rows) + [
+        "",
+        "Every figure is measured with VDD held by an ideal source at the pin. The pin carries "
+        "the drains' common-mode current at 2f0, so it must be decoupled at the pin, and 1 nH "
+        "of supply inductance with no decoupling there fails the specification's PAE row at "
+        "fast_hot.", ""]
 
 
 def write_document(out, reports, models, budget_text, wiring, curves, picture, plots,
@@ -1489,7 +1494,9 @@ def write_document(out, reports, models, budget_text, wiring, curves, picture, p
              "| RFIN | carrier input |", "| EN | enable, high for operation |",
              "| LP | lower power setting, 1.8 V CMOS, high for the lower setting, static within a "
              "burst, ignored in power-down |",
-             "| RFOUT | output into 50 ohm, AC-coupled |", f"| VDD | supply, {supply} V |",
+             "| RFOUT | output into 50 ohm, AC-coupled |",
+             f"| VDD | supply, {supply} V, from a low-impedance source at the pin, which is the "
+             "balun's centre tap |",
              "| VSS | ground |", "",
              "Every figure is tagged with its source. `model` is the Python model of the output "
              "stage, `schematic` a bench of schematic netlists alone, and `extracted` the C-only "

@@ -21,7 +21,7 @@ RFIN ─► inbuf ─► predrv ═► swcore ═► balun ═► outsw ─► R
 | EN | enable, high for operation |
 | LP | power setting, 1.8 V CMOS: low for the high setting, high for the lower setting; static within a burst and ignored in power-down |
 | RFOUT | output into 50 ohm, AC-coupled |
-| VDD | supply, 1.62 to 1.98 V |
+| VDD | supply, 1.62 to 1.98 V, from a low-impedance source at the pin, which is the balun's centre tap |
 | VSS | ground |
 
 The self-biased inverter `inbuf` squares the carrier, `predrv` splits it into two complementary
