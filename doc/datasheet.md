@@ -12,7 +12,7 @@ The IP has two power settings. LP low selects the high setting, where every swit
 | EN | enable, high for operation |
 | LP | lower power setting, 1.8 V CMOS, high for the lower setting, static within a burst, ignored in power-down |
 | RFOUT | output into 50 ohm, AC-coupled |
-| VDD | supply, 1.62 to 1.98 V |
+| VDD | supply, 1.62 to 1.98 V, from a low-impedance source at the pin, which is the balun's centre tap |
 | VSS | ground |
 
 Every figure is tagged with its source. `model` is the Python model of the output stage, `schematic` a bench of schematic netlists alone, and `extracted` the C-only extraction of swcore and outsw. The benches that hold them are tagged with the extracted cells they hold and with the other blocks as schematics. `schematic: the generated netlist` is a bench of the balun alone on its netlist generated from the drawn geometry, and `computed from the drawn geometry` a figure that the project's own code computes from the geometry that the layout draws.
@@ -44,6 +44,8 @@ The specification locks the corners below. A row is judged at every corner unles
 | slow_cold | ss | 1.62 | -20 | high | high |
 | slow_hot | ss | 1.62 | 85 | high | high |
 | fast_hot | ff | 1.98 | 85 | low | low |
+
+Every figure is measured with VDD held by an ideal source at the pin. The pin carries the drains' common-mode current at 2f0, so it must be decoupled at the pin, and 1 nH of supply inductance with no decoupling there fails the specification's PAE row at fast_hot.
 
 ## Process requirements
 
