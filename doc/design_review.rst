@@ -394,10 +394,11 @@ The datasheet and the commands
        a fresh clone fails that test, which names the missing file.
      - ``.ci/run`` on a fresh clone.
    * - DS6
-     - VDD, the balun's centre tap, had only its range stated.
+     - VDD, the balun's centre tap, had only a range.
      - medium
-     - Port tables and operating conditions require a low-impedance source at the pin.
-     - pa at fast_hot with 1 nH to an undecoupled pin, run outside the repository: PAE 24.9%.
+     - README and datasheet require a low-impedance source at the pin.
+     - pa at fast_hot, extracted swcore and outsw, 1 nH to an undecoupled pin, run outside the
+       repository: PAE 24.9%.
 
 Review of release 1
 -------------------
